@@ -1,0 +1,62 @@
+"""Renders the cells' netlists from the design record (jinja2 templates in
+templates/cells). Netlists are never typed: the template loops over the
+network that hoytrim/ladder.py derives from the record."""
+
+import sys
+from pathlib import Path
+
+import jinja2
+
+from hoytrim import ROOT, ladder
+from hoytrim.kit import Kit
+
+TEMPLATES = ROOT / "templates"
+
+ABOUT = {
+    "k": "k chain of side {s}: k{s} to the MSB node {s}_n5",
+    "ladder": "R-2R ladder of side {s}: series units, 2R legs, half-LSB leg and termination",
+    "n": "n chain of side {s}: input to virtual ground",
+    "f": "f chain of side {s}: virtual ground to feedback end",
+}
+
+
+def env():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def render_rarray(rec, record_name="design/ladder.json"):
+    from hoytrim.layout.rarray import plan
+    units = ladder.network(rec)
+    groups = []
+    for s in ladder.SIDES:
+        for g in ("k", "ladder", "n", "f"):
+            groups.append({"about": ABOUT[g].format(s=s),
+                           "units": [u for u in units if u.side == s and u.group == g]})
+    dummies = len(plan(rec).dummies)
+    return env().get_template("cells/rarray.spice.j2").render(
+        rec=rec, record_name=record_name, ports=ladder.ports(), groups=groups,
+        model=Kit.xhigh_po(rec.w), dummies=dummies)
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(description="render the cells' netlists from a design record")
+    ap.add_argument("--record", default=str(ladder.RECORD))
+    ap.add_argument("--out", default="build/cells")
+    args = ap.parse_args(argv)
+    try:
+        rec = ladder.load(args.record)
+        text = render_rarray(rec, Path(args.record).name if Path(args.record).is_absolute() else args.record)
+    except ladder.RecordError as err:
+        print(f"netlist: {err}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "rarray.spice").write_text(text)
+    print(f"netlist: {out / 'rarray.spice'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
