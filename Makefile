@@ -9,7 +9,7 @@ PY      := $(VENV)/bin/python
 RECORD  := design/ladder.json
 SIGNOFF ?= signoff
 
-.PHONY: all venv netlists layout signoff test clean
+.PHONY: all venv netlists layout signoff test endgain clean
 
 all: signoff
 
@@ -28,6 +28,11 @@ layout: venv
 
 signoff: netlists layout
 	$(SIGNOFF) run signoff/trimamp.toml
+
+# Study, not part of the main job: end gains under resistor mismatch,
+# 400 samples at tt_mm (docs/endgain.md). About 5 minutes on 8 cores.
+endgain: netlists
+	$(PY) -m hoytrim.endgain --samples 400 --seed 1
 
 test: venv
 	$(PY) -m pytest -q tests

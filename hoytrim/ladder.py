@@ -15,6 +15,15 @@ The substrate terminal of every unit is vsub.
 
 Gain, equation (1) with the half-LSB section, D = b5..b0, s = +1 for b6 = 0:
   gain = f/n + s (D + 1/2) f / (64 (k + 1))
+
+The ladder solver is not built yet; the record holds the provisional values.
+Rules it must keep, besides the LSB sigma target:
+  - 3 sigma of each end gain under unit mismatch lies inside the
+    specification's limits (gain_low, gain_high). The provisional units miss
+    it: 28 % of parts fall outside at the 1.1 code (second review of the
+    plan, case 1; docs/endgain.md). The n and f chains then need about
+    5,400 um2 each with a centred nominal, for example as series-parallel
+    groups of the same unit, which keep every ratio to the k chains.
 """
 
 import json
@@ -115,7 +124,8 @@ def ports():
 
 
 def _chain(side, group, count, start, end):
-    nets = [start] + [f"{side}_{group}{i}" for i in range(1, count)] + [end]
+    # chain nets carry an underscore (a_n_3) so they never meet the ladder nodes (a_n3)
+    nets = [start] + [f"{side}_{group}_{i}" for i in range(1, count)] + [end]
     return [Unit(f"{side}_{group}{i + 1}", side, group, nets[i], nets[i + 1]) for i in range(count)]
 
 

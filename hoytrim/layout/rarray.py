@@ -143,14 +143,31 @@ def plan(rec):
 
     net_units = ladder.network(rec)
     placed = {}
+    spot = {}      # net -> slots of the units already placed on it
+
+    def reach(units, path):
+        # how far the nets that this group shares with placed groups must run
+        total = 0
+        for unit, (row, col) in zip(units, path):
+            for net in (unit.a, unit.b):
+                for (r2, c2) in spot.get(net, ()):
+                    total += abs(col - c2) * px + abs(row - r2) * geo.length
+        return total
+
     for g in ORDER:
         for side in ladder.SIDES:
             units = [x for x in net_units if x.group == g and x.side == side]
             path = [slot(side, 0, u, v) for (u, v) in reversed(groups[g])]
             path += [slot(side, 1, u, v) for (u, v) in groups[g]]
             assert len(path) == len(units)
+            # A chain may run either way along its path: take the way that
+            # brings its shared net (the MSB node, the virtual ground) nearer.
+            if reach(units, path[::-1]) < reach(units, path):
+                path = path[::-1]
             for unit, (row, col) in zip(units, path):
                 placed[unit.name] = Placed(unit.name, g, side, row, col)
+                for net in (unit.a, unit.b):
+                    spot.setdefault(net, []).append((row, col))
     # Orientation: the nets of a unit in row r sit in channels r (bottom) and r + 1 (top).
     channel_of = {}
     for g in ("ladder", "k", "n", "f"):

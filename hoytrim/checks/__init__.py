@@ -1,0 +1,1 @@
+"""Checks that read hoytrim's outputs back (GDS, netlists) on their own."""

@@ -1,0 +1,406 @@
+"""Check `resnet`: the resistors of a GDS cell and the nets they join, read from the GDS alone.
+
+It reads the layout itself with klayout.db; it never reads the generator's
+data or the design record. Layer numbers are the kit's (hoytrim.kit LAYERS).
+
+What it finds:
+  body      poly (66/20) AND polyres (66/13), merged: one polygon is one resistor
+  head      poly NOT polyres: a body's end is the edge it shares with a head
+  nets      head -> licon -> li -> mcon -> met1 -> via1 -> met2 -> via2 -> met3,
+            and tap -> licon -> li for the substrate tie
+  names     text on met1, met2, met3 (68/5, 69/5, 70/5) names the net under it;
+            a net without a label gets an id $1, $2, ... in the order of the
+            resistors sorted by body centre (y, then x): the same layout gives
+            the same ids
+
+How. The nets come from klayout.db's LayoutToNetlist, flat (regions registered
+in the top cell's coordinates). It is the kit-independent extractor that
+klayout's LVS uses, so the connectivity is not a second hand-written one.
+The resistors are not extracted by DeviceExtractorResistor: that extractor
+gives squares and W, L by a perimeter approximation and no body position.
+Here each body's ends are the edges it shares with a head (an edge AND of the
+two layers), W is the mean length of its two ends, L is its area over W, and
+the net of an end is probed on the head 2 nm outside the body.
+
+Classification (classify) walks the graph of the non-dummy resistors, with
+nets as nodes and resistors as edges. The ports are those of
+hoytrim.ladder.ports(). For side a (b mirrors it with inn, vgn, fbn, kb, lb*):
+  dummy     both ends on one net, or an end on vsub
+  n chain   inp to vgp, through nets that touch exactly two resistors
+  f chain   vgp to fbp, the same way
+  k chain   ka through nets of two resistors to the first net with three or
+            more: the MSB node, which must touch exactly three (the k chain's
+            last unit, a series unit, a leg)
+  ladder    every other resistor reached from the MSB node without the k chain
+            and without passing through a port; it must reach la5..la0, lah,
+            lat, and each of these ports must touch one resistor (its leg)
+A group that cannot be traced has no count (None) and a line in `problems`;
+its resistors stay unclassified. A good array has every count, no problem and
+no unclassified resistor (Classes.ok), and its counts equal those of its
+design record: the caller compares them (the tests, or --record below). A
+short between two nets of one chain can move units from the k chain into the
+ladder and still leave `ok` true but for the MSB node check; only the counts
+against the record show every such case.
+
+Run: python -m hoytrim.checks.resnet build/gds/rarray.gds [--record design/ladder.json]
+(the record only to compare the counts at the end).
+"""
+
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from hoytrim import ladder
+from hoytrim.kit import LAYERS
+
+GDS_HEADER = b"\x00\x06\x00\x02"   # a GDSII stream opens with the HEADER record
+CONDUCTORS = ("head", "tap", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3")
+STACK = (("head", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"),
+         ("met1", "via1"), ("via1", "met2"), ("met2", "via2"), ("via2", "met3"))
+LABELS = (("met1", "met1_label"), ("met2", "met2_label"), ("met3", "met3_label"))
+PROBE_DBU = 2      # an end's net is probed this far (database units) outside the body
+
+
+class ResNetError(Exception):
+    """A GDS that resnet cannot read, or a cell whose ports it cannot find."""
+
+
+@dataclass(frozen=True)
+class Resistor:
+    x: float          # body box centre, um
+    y: float
+    w: float          # drawn width: mean length of the ends, um (None without an end)
+    l: float          # drawn length: body area over w, um (None without an end)
+    nets: tuple       # net of each end; a good resistor has exactly two
+
+    @property
+    def a(self):
+        return self.nets[0]
+
+    @property
+    def b(self):
+        return self.nets[1]
+
+    def __str__(self):
+        return f"resistor at ({self.x:.3f}, {self.y:.3f}) um between {', '.join(self.nets) or 'no net'}"
+
+
+@dataclass
+class Extraction:
+    path: str
+    cell: str
+    resistors: list   # Resistor, sorted by (y, x)
+    labels: dict      # label text -> names of the nets that carry it (one for a good cell)
+
+
+@dataclass
+class Classes:
+    counts: dict                  # side -> group -> units found (None: not traced)
+    groups: dict                  # (side, group) -> [Resistor]
+    msb: dict                     # side -> MSB net (None: not found)
+    dummies: list
+    unclassified: list
+    problems: list = field(default_factory=list)
+
+    @property
+    def ok(self):
+        return (not self.unclassified and not self.problems
+                and all(c is not None for s in self.counts.values() for c in s.values()))
+
+
+def _layout(path, cell):
+    path = Path(path)
+    if not path.exists():
+        raise ResNetError(f"GDS file not found: {path}")
+    if not path.is_file():
+        raise ResNetError(f"GDS path is not a file: {path}")
+    with path.open("rb") as fh:
+        head = fh.read(len(GDS_HEADER))
+    if head != GDS_HEADER:
+        raise ResNetError(f"{path} is not a GDSII stream: it does not open with a HEADER record")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as err:
+        raise ResNetError(f"{path} is not a readable GDSII stream: {err}") from err
+    if cell is not None:
+        top = layout.cell(cell)
+        if top is None:
+            raise ResNetError(f"{path} has no cell '{cell}'")
+        return layout, top
+    tops = layout.top_cells()
+    if not tops:
+        raise ResNetError(f"{path} holds no top cell")
+    if len(tops) > 1:
+        raise ResNetError(f"{path} has {len(tops)} top cells ({', '.join(c.name for c in tops)}): "
+                          f"name the one to check")
+    return layout, tops[0]
+
+
+def _ends(poly, term):
+    """Group a body's end edges into ends (edges that share a point are one end)."""
+    edges = [e for e in (db.Edges(poly) & term).each() if e.length() > 0]
+    parent = list(range(len(edges)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    owner = {}
+    for i, e in enumerate(edges):
+        for p in (e.p1, e.p2):
+            j = owner.setdefault((p.x, p.y), i)
+            parent[find(i)] = find(j)
+    out = {}
+    for i, e in enumerate(edges):
+        out.setdefault(find(i), []).append(e)
+    return list(out.values())
+
+
+def _probe_point(poly, edges):
+    """A point on the head side of an end, PROBE_DBU outside the body."""
+    e = max(edges, key=lambda x: (x.length(), x.p1.y, x.p1.x))
+    dx, dy = e.p2.x - e.p1.x, e.p2.y - e.p1.y
+    n = math.hypot(dx, dy)
+    mx, my = (e.p1.x + e.p2.x) / 2, (e.p1.y + e.p2.y) / 2
+    for sign in (1, -1):
+        p = db.Point(round(mx - sign * PROBE_DBU * dy / n), round(my + sign * PROBE_DBU * dx / n))
+        if not poly.inside(p):
+            return p
+    raise ResNetError(f"a resistor end at ({mx}, {my}) dbu has no outside side to probe")
+
+
+def read(path, cell=None):
+    """Every resistor body of the cell (the single top cell unless named) and its nets."""
+    layout, top = _layout(path, cell)
+    dbu = layout.dbu
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+    poly, polyres = region("poly"), region("polyres")
+    bodies = (poly & polyres).merged()
+    if bodies.is_empty():
+        raise ResNetError(f"{path}: cell {top.name} has no resistor body "
+                          f"(poly {LAYERS['poly'][0]}/{LAYERS['poly'][1]} AND polyres "
+                          f"{LAYERS['polyres'][0]}/{LAYERS['polyres'][1]})")
+    regions = {"head": (poly - polyres).merged()}
+    for name in CONDUCTORS[1:]:
+        regions[name] = region(name)
+    l2n = db.LayoutToNetlist(top.name, dbu)
+    for name in CONDUCTORS:
+        l2n.register(regions[name], name)
+    for name in CONDUCTORS:
+        l2n.connect(regions[name])
+    for lo, hi in STACK:
+        l2n.connect(regions[lo], regions[hi])
+    l2n.extract_netlist()
+
+    # Labels: net (cluster id) -> label texts, at their positions.
+    found = {}
+    for metal, text_layer in LABELS:
+        for t in db.Texts(top.begin_shapes_rec(layout.layer(*LAYERS[text_layer]))).each():
+            net = l2n.probe_net(regions[metal], db.Point(t.x, t.y))
+            if net is None:
+                raise ResNetError(f"{path}: label '{t.string}' at ({t.x * dbu:.3f}, {t.y * dbu:.3f}) um "
+                                  f"sits on no {metal} shape")
+            found.setdefault(net.cluster_id, []).append((t.y, t.x, t.string))
+    names = {}
+    first = {}
+    for cid, texts in sorted(found.items(), key=lambda kv: min(kv[1])):
+        base = "+".join(sorted({s for _, _, s in texts}))
+        first[base] = first.get(base, 0) + 1
+        names[cid] = base if first[base] == 1 else f"{base}~{first[base]}"
+    labels = {}
+    for cid, texts in found.items():
+        for s in sorted({s for _, _, s in texts}):
+            labels.setdefault(s, []).append(names[cid])
+    for s in labels:
+        labels[s].sort()
+
+    # Bodies, their ends and the nets of the ends.
+    term = bodies.edges() & regions["head"].edges()
+    raw = []
+    for poly_ in bodies.each():
+        ends = _ends(poly_, term)
+        box = poly_.bbox()
+        pts = [(_probe_point(poly_, es), sum(e.length() for e in es)) for es in ends]
+        pts.sort(key=lambda pe: (pe[0].y, pe[0].x))
+        cids = []
+        for p, _ in pts:
+            net = l2n.probe_net(regions["head"], p)
+            if net is None:
+                raise ResNetError(f"{path}: the end of the body at ({box.center().x * dbu:.3f}, "
+                                  f"{box.center().y * dbu:.3f}) um reaches no net")
+            cids.append(net.cluster_id)
+        if pts:
+            w = sum(length for _, length in pts) / len(pts) * dbu
+            l = poly_.area() * dbu * dbu / w
+        else:
+            w = l = None
+        cx, cy = (box.left + box.right) / 2 * dbu, (box.bottom + box.top) / 2 * dbu
+        raw.append((round(cy, 6), round(cx, 6), w, l, cids))
+    raw.sort(key=lambda r: (r[0], r[1]))
+    count = 0
+    resistors = []
+    for cy, cx, w, l, cids in raw:
+        for cid in cids:
+            if cid not in names:
+                count += 1
+                names[cid] = f"${count}"
+        resistors.append(Resistor(x=cx, y=cy, w=w, l=l, nets=tuple(names[c] for c in cids)))
+    return Extraction(path=str(path), cell=top.name, resistors=resistors, labels=labels)
+
+
+def _side_ports(side):
+    inp, vg, fb = ("inp", "vgp", "fbp") if side == "a" else ("inn", "vgn", "fbn")
+    lad = [f"l{side}{i}" for i in range(ladder.BITS - 1, -1, -1)] + [f"l{side}h", f"l{side}t"]
+    return inp, vg, fb, f"k{side}", lad
+
+
+def classify(ext):
+    """Dummies and, per side, the n, f, k chains and the ladder, by walking the nets."""
+    ports = ladder.ports()
+    missing = [p for p in ports if p not in ext.labels]
+    if missing:
+        raise ResNetError(f"{ext.path}: cell {ext.cell} lacks the port label(s) {', '.join(missing)}")
+    net_of = {p: ext.labels[p][0] for p in ports}
+    port_nets = set(net_of.values())
+    problems = []
+    for p in ports:
+        if len(ext.labels[p]) > 1:
+            problems.append(f"port {p} is labelled on {len(ext.labels[p])} separate nets "
+                            f"({', '.join(ext.labels[p])}): an open")
+    for net in sorted(port_nets):
+        joined = [p for p in ports if net_of[p] == net]
+        if len(joined) > 1:
+            problems.append(f"ports {', '.join(joined)} are one net: a short")
+
+    vsub = net_of["vsub"]
+    dummies, active, odd = [], [], []
+    for r in ext.resistors:
+        if len(r.nets) != 2:
+            odd.append(r)
+            problems.append(f"{r} has {len(r.nets)} ends, not 2")
+        elif r.a == r.b or vsub in r.nets:
+            dummies.append(r)
+        else:
+            active.append(r)
+    adj = {}
+    for i, r in enumerate(active):
+        adj.setdefault(r.a, []).append(i)
+        adj.setdefault(r.b, []).append(i)
+    used = set()
+
+    def other(i, net):
+        r = active[i]
+        return r.b if r.a == net else r.a
+
+    def walk(start, stop):
+        """Resistors from net `start` to net `stop` (or to the first branch net when stop is
+        None) through nets of exactly two resistors; (path, end net) or (None, reason)."""
+        path, cur = [], start
+        while True:
+            nxt = [i for i in adj.get(cur, []) if i not in used and i not in path]
+            if len(nxt) != 1:
+                return None, f"at net {cur} there are {len(nxt)} resistors to follow, not 1"
+            i = nxt[0]
+            path.append(i)
+            cur = other(i, cur)
+            deg = len(adj[cur])
+            if stop is not None and cur == stop:
+                return path, cur
+            if stop is None and deg >= 3 and cur not in port_nets:
+                return path, cur
+            if cur in port_nets:
+                return None, f"it runs into the port net {cur} after {len(path)} resistors"
+            if deg != 2:
+                return None, f"it stops at net {cur}, which touches {deg} resistor(s), after {len(path)}"
+
+    counts = {s: {g: None for g in ladder.GROUPS} for s in ladder.SIDES}
+    groups, msb = {}, {s: None for s in ladder.SIDES}
+    for s in ladder.SIDES:
+        inp, vg, fb, k, lad = _side_ports(s)
+        for g, start, stop in (("n", inp, vg), ("f", vg, fb), ("k", k, None)):
+            path, end = walk(net_of[start], net_of[stop] if stop else None)
+            if path is None:
+                to = f"to {stop}" if stop else "to the MSB node"
+                problems.append(f"side {s}: the {g} chain from {start} {to} is not found: {end}")
+                continue
+            used.update(path)
+            counts[s][g] = len(path)
+            groups[(s, g)] = [active[i] for i in path]
+            if g == "k":
+                msb[s] = end
+                if len(adj[end]) != 3:
+                    problems.append(f"side {s}: the MSB node {end} touches {len(adj[end])} resistors, "
+                                    f"not 3 (the k chain's last unit, a series unit and a leg)")
+        if msb[s] is None:
+            problems.append(f"side {s}: no MSB node, so no ladder")
+            continue
+        found, seen, queue = [], {msb[s]}, [msb[s]]
+        while queue:
+            net = queue.pop()
+            for i in adj.get(net, []):
+                if i in used:
+                    continue
+                used.add(i)
+                found.append(i)
+                nxt = other(i, net)
+                if nxt not in seen:
+                    seen.add(nxt)
+                    if nxt not in port_nets:
+                        queue.append(nxt)
+        unreached = [p for p in lad if net_of[p] not in seen]
+        if unreached:
+            problems.append(f"side {s}: the ladder from {msb[s]} does not reach {', '.join(unreached)}")
+        for p in lad:
+            deg = len(adj.get(net_of[p], []))
+            if net_of[p] in seen and deg != 1:
+                problems.append(f"side {s}: ladder port {p} touches {deg} resistors, not 1 (its leg)")
+        counts[s]["ladder"] = len(found)
+        groups[(s, "ladder")] = [active[i] for i in sorted(found)]
+    unclassified = odd + [r for i, r in enumerate(active) if i not in used]
+    return Classes(counts=counts, groups=groups, msb=msb, dummies=dummies,
+                   unclassified=unclassified, problems=problems)
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(description="read the resistors of a GDS cell and group them")
+    ap.add_argument("gds")
+    ap.add_argument("--cell", default=None, help="cell to read (default: the single top cell)")
+    ap.add_argument("--record", default=None, help="design record whose counts the groups must match")
+    args = ap.parse_args(argv)
+    try:
+        ext = read(args.gds, args.cell)
+        cls = classify(ext)
+        want = ladder.group_counts(ladder.load(args.record)) if args.record else None
+    except (ResNetError, ladder.RecordError) as err:
+        print(f"resnet: {err}", file=sys.stderr)
+        return 1
+    bad = not cls.ok
+    print(f"resnet: cell {ext.cell}: {len(ext.resistors)} resistors, {len(cls.dummies)} dummies")
+    for s in ladder.SIDES:
+        for g in ladder.GROUPS:
+            got = cls.counts[s][g]
+            line = f"  side {s} {g:6s} {got if got is not None else 'not found'}"
+            if want is not None:
+                line += f" (record {want[g]})"
+                bad = bad or got != want[g]
+            print(line)
+    for r in cls.unclassified:
+        print(f"  unclassified: {r}")
+    for p in cls.problems:
+        print(f"  problem: {p}")
+    print("resnet: FAIL" if bad else "resnet: pass")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,213 @@
+"""End gains under resistor mismatch (hoytrim/endgain.py).
+
+One study of 40 samples (seed 3, with its nominal run) serves the nominal,
+sigma and seed tests; one more kit run repeats a seed. 42 kit runs of about
+5 s each (the kit's library takes most of it): about 2 minutes on 2 cores.
+The runs go to a folder of their own under build/runs/tests, so two test
+sessions in one tree do not share run folders; it is removed when every
+test of this file passed.
+"""
+
+import math
+import shutil
+import tempfile
+from pathlib import Path
+
+import pytest
+
+from hoytrim import ROOT, endgain, ladder, netlist
+from hoytrim.kit import Kit
+
+SAMPLES = 40
+SEED = 3
+
+
+@pytest.fixture(scope="module")
+def runs(request):
+    base = ROOT / "build" / "runs" / "tests"
+    base.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix="endgain-", dir=base))
+    failed = request.session.testsfailed
+    yield folder
+    if request.session.testsfailed == failed:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+@pytest.fixture(scope="module")
+def rec():
+    return ladder.load()
+
+
+@pytest.fixture(scope="module")
+def array(rec, runs):
+    """The array netlist, rendered into the tests' own folder."""
+    path = runs / "rarray.spice"
+    path.write_text(netlist.render_rarray(rec))
+    return path
+
+
+@pytest.fixture(scope="module")
+def mc(array, runs):
+    rows, results, either = endgain.study(SAMPLES, SEED, out=runs / "study", array=array)
+    return {r.name: r for r in rows}, results, either
+
+
+# ---- hand calculations, no simulator --------------------------------------
+
+# The provisional record, written out here so that these checks stay with
+# their hand numbers when design/ladder.json changes.
+PROVISIONAL = ladder.Record(n=8, f=8, k=78, w=2.85, l=30.0, provisional=True, source="")
+
+
+def test_equation_1_at_the_provisional_record():
+    # 8/8 + 63.5 x 8 / (64 x 79) = 1.100475; 8/8 - 63.5 x 8 / (64 x 79) = 0.899525
+    assert ladder.gain(PROVISIONAL, endgain.MAGNITUDE, +1) == pytest.approx(1.100475, abs=1e-6)
+    assert ladder.gain(PROVISIONAL, endgain.MAGNITUDE, -1) == pytest.approx(0.899525, abs=1e-6)
+
+
+def test_hand_sigma_at_the_provisional_record():
+    # 4.64 % / sqrt(2.85 um x 30 um) = 0.5018 % per unit.
+    # 1.1 code: 0.5018 % x sqrt((1.10047^2 / 8 + 1 / 8) / 2) = 0.5018 % x 0.3717 = 0.001865
+    # 0.9 code: 0.5018 % x sqrt((0.89953^2 / 8 + 1 / 8) / 2) = 0.5018 % x 0.3363 = 0.001687
+    sigma_u = endgain.unit_sigma(Kit(), PROVISIONAL)
+    assert sigma_u == pytest.approx(0.005018, rel=1e-3)
+    assert endgain.hand_sigma(PROVISIONAL, sigma_u, +1) == pytest.approx(0.001865, rel=2e-3)
+    assert endgain.hand_sigma(PROVISIONAL, sigma_u, -1) == pytest.approx(0.001687, rel=2e-3)
+
+
+def test_summary_counts_and_statistics():
+    lim = {"gain_high": endgain.Limit("gain_high", 1.098, 1.102),
+           "gain_low": endgain.Limit("gain_low", 0.898, 0.902)}
+    results = [{"gain_high": 1.097, "gain_low": 0.900},     # high out
+               {"gain_high": 1.100, "gain_low": 0.8975},    # low out
+               {"gain_high": 1.1025, "gain_low": 0.9025},   # both out
+               {"gain_high": 1.101, "gain_low": 0.899}]     # both in
+    nominal = {"gain_high": 1.1, "gain_low": 0.9}
+    rows, either = endgain.summarise(results, nominal, lim, PROVISIONAL, 0.005)
+    high, low = rows
+    assert (high.outside, low.outside, either) == (2, 2, 3)
+    assert high.share == 0.5
+    # mean of 1.097, 1.100, 1.1025, 1.101 = 4.4005 / 4 = 1.100125
+    assert high.mean == pytest.approx(1.100125, abs=1e-9)
+    # deviations -3.125, -0.125, 2.375, 0.875 (1e-3): squares sum 16.1875e-6, / 3, sqrt = 2.3229e-3
+    assert high.sigma == pytest.approx(2.3229e-3, rel=1e-4)
+    # normal spread of 0.001865 about 1.1: 2 x (1 - Phi(0.002 / 0.001865)) = 2 x 0.1418 = 0.284
+    high = endgain.Row("gain_high", lim["gain_high"], 1.1, 1.1, 1.1, 0.0, 0.001865, 0, 1)
+    assert high.hand_share == pytest.approx(0.284, abs=0.002)
+
+
+def test_limits_are_the_specification_s():
+    lim = endgain.limits()
+    assert (lim["gain_high"].low, lim["gain_high"].high) == (1.098, 1.102)
+    assert (lim["gain_low"].low, lim["gain_low"].high) == (0.898, 0.902)
+
+
+def test_parse_rejects_missing_and_garbled_figures():
+    good = "gain_high = 1.100469429512e+00\ngain_low = 8.995210216381e-01\n"
+    assert endgain.parse(good, "x") == {"gain_high": pytest.approx(1.100469429512),
+                                        "gain_low": pytest.approx(0.8995210216381)}
+    with pytest.raises(endgain.EndgainError, match="printed no gain_low"):
+        endgain.parse("gain_high = 1.1\n", "x")
+    with pytest.raises(endgain.EndgainError, match="not a number"):
+        endgain.parse("gain_high = 1.1x\ngain_low = 0.9\n", "x")
+    with pytest.raises(endgain.EndgainError, match="not a finite number"):
+        endgain.parse("gain_high = nan\ngain_low = 0.9\n", "x")
+
+
+def test_missing_netlist_fails_clearly(runs):
+    with pytest.raises(endgain.EndgainError, match="array netlist not found.*hoytrim.netlist"):
+        endgain.study(2, 1, out=runs / "missing", array=runs / "no_such_rarray.spice")
+
+
+def test_quiet_array_marks_only_k_and_ladder_units(rec, array):
+    text = endgain.quiet_array(array.read_text(), rec)
+    units = [ln for ln in text.splitlines() if ln.startswith("X")]
+    marked = [ln for ln in units if ln.endswith(" mult=" + endgain.QUIET_MULT)]
+    plain = [ln for ln in units if ln not in marked]
+    assert len(marked) == 2 * (rec.k + ladder.LADDER_UNITS)
+    assert len(plain) == 2 * (rec.n + rec.f)
+    assert all(ln.startswith(("Xa_n", "Xa_f", "Xb_n", "Xb_f")) for ln in plain)
+    with pytest.raises(endgain.EndgainError, match="found 0"):
+        endgain.quiet_array(".subckt rarray\n.ends\n", rec)
+
+
+def test_run_that_prints_no_figure_fails_clearly(runs):
+    deck = "no figure\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(endgain.EndgainError, match="printed no gain_high"):
+        endgain.run(runs / "no_figure", deck)
+
+
+def test_run_that_fails_names_the_code(runs):
+    deck = "bad include\n.include no_such_file.spice\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(endgain.EndgainError, match="ngspice ended with code"):
+        endgain.run(runs / "bad_include", deck)
+
+
+# ---- simulations -----------------------------------------------------------
+
+def test_nominal_end_gains_follow_equation_1(mc, rec):
+    rows, _, _ = mc
+    for name, sign in (("gain_high", +1), ("gain_low", -1)):
+        assert rows[name].equation == ladder.gain(rec, endgain.MAGNITUDE, sign)
+        assert rows[name].nominal == pytest.approx(rows[name].equation, abs=1e-4)
+    # b6 = 0 raises the gain
+    assert rows["gain_high"].nominal > rec.f / rec.n > rows["gain_low"].nominal
+
+
+def test_mismatch_sigma_near_hand_estimate(mc):
+    rows, results, _ = mc
+    high = rows["gain_high"]
+    assert len(results) == SAMPLES
+    assert 0.6 * high.hand_sigma <= high.sigma <= 1.6 * high.hand_sigma
+    # the mean stays at the nominal within 4 standard errors of 40 samples
+    assert abs(high.mean - high.nominal) < 4 * high.hand_sigma / math.sqrt(SAMPLES)
+
+
+def test_option_seed_repeats_and_separates(mc, rec, array, runs):
+    _, results, _ = mc
+    kit = Kit()
+    again = endgain.run(runs / "same_seed",
+                        endgain.render(rec, kit, array.resolve(), True,
+                                       seed=endgain.sample_seed(SEED, 1)))
+    assert again == results[0]
+    assert results[0]["gain_high"] != results[1]["gain_high"]
+    assert len({r["gain_high"] for r in results}) == SAMPLES
+
+
+# A deck that draws as the kit does: AGAUSS in a subcircuit's .param, one draw
+# per instance. It needs no kit, so it runs in a fraction of a second.
+DRAWS = """agauss seeding, as the kit draws its mismatch
+.subckt unit a b
+.param r = {1000 * (1 + 0.01 * agauss(0, 1, 1))}
+R1 a b {r}
+.ends
+%s
+V1 a 0 1
+X1 a 0 unit
+V2 b 0 1
+X2 b 0 unit
+.control
+set numdgt=12
+op
+let gain_high = -1 / i(v1)
+let gain_low = -1 / i(v2)
+print gain_high
+print gain_low
+.endc
+.end
+"""
+
+
+def test_option_seed_fixes_the_draws(runs):
+    first, again, other = (endgain.run(runs / f"seed_{name}", DRAWS % f".option seed={seed}")
+                           for name, seed in (("a", 7), ("b", 7), ("c", 8)))
+    assert first == again
+    assert first["gain_high"] != other["gain_high"]
+    assert first["gain_high"] != first["gain_low"]       # one draw per instance
+
+
+def test_rndseed_in_spiceinit_does_not_fix_the_draws(runs):
+    # The reason the decks carry `.option seed`: ngspice 45 draws the AGAUSS
+    # values of .param lines without regard to rndseed.
+    got = [endgain.run(runs / f"rndseed_{i}", DRAWS % "", init=["set rndseed=7"]) for i in (1, 2)]
+    assert got[0]["gain_high"] != got[1]["gain_high"]

@@ -1,0 +1,349 @@
+"""The resistor array rarray, read back from its GDS by the check resnet.
+
+For the design record and a test case (tests/cases/ladder_n16_k158.json):
+every group of each side has the record's count, no resistor is left
+unclassified, every unit has the record's drawn W and L, and there are dummies.
+Two faults drawn into a copy of the array (a via1 left out, a poly bridge
+between two strips) make the check fail.
+
+The reader itself: a missing file, a garbled file, a truncated GDS, a layout
+without a cell, two top cells and a cell without a resistor each raise
+ResNetError with a clear message. Small layouts drawn here show a dummy tied
+end to end, a dummy on vsub (at either end), a chain of two units between
+labelled ports, net ids that do not follow the drawing order, a short between
+two ports, a missing port label, a label off its metal, bodies with one end
+and with none, and the drawn W and L of strips of other sizes. The command
+line passes the design array and fails on a missing file.
+
+The short dummies of the ring's top and bottom rows have L = END_L (4 um), not
+the record's L, by the array's design (rarray docstring); the test allows it.
+"""
+
+import random
+
+import klayout.db as db
+import pytest
+
+from hoytrim import ladder
+from hoytrim.checks import resnet
+from hoytrim.checks.resnet import ResNetError
+from hoytrim.kit import LAYERS
+from hoytrim.layout import rarray
+
+from tests.conftest import CASES, ROOT
+
+RECORDS = {"design": ROOT / "design" / "ladder.json",
+           "n16_k158": CASES / "ladder_n16_k158.json"}
+NM = 1e-3    # 1 nm, in um
+
+
+@pytest.fixture(scope="module", params=sorted(RECORDS))
+def array(request, tmp_path_factory):
+    rec = ladder.load(RECORDS[request.param])
+    gds = tmp_path_factory.mktemp(request.param) / "rarray.gds"
+    rarray.draw(rec, gds)
+    ext = resnet.read(gds)
+    return rec, gds, ext, resnet.classify(ext)
+
+
+def test_group_counts_match_the_record(array):
+    rec, _, _, cls = array
+    want = ladder.group_counts(rec)
+    for side in ladder.SIDES:
+        assert cls.counts[side] == want, f"side {side}"
+    assert cls.problems == []
+
+
+def test_no_resistor_unclassified(array):
+    _, _, _, cls = array
+    assert [str(r) for r in cls.unclassified] == []
+    assert cls.ok
+
+
+def test_units_have_the_drawn_w_and_l(array):
+    rec, _, ext, cls = array
+    units = [r for g in cls.groups.values() for r in g]
+    assert len(units) == 2 * sum(ladder.group_counts(rec).values())
+    for r in units:
+        assert abs(r.w - rec.w) < NM and abs(r.l - rec.l) < NM, str(r)
+    # Dummies: the record's W; the ring's top and bottom rows are short by design
+    # (rarray docstring, END_L), all others have the record's L.
+    short = min(rarray.END_L, rec.l)
+    for r in cls.dummies:
+        assert abs(r.w - rec.w) < NM, str(r)
+        assert min(abs(r.l - rec.l), abs(r.l - short)) < NM, str(r)
+    assert len(ext.resistors) == len(units) + len(cls.dummies)
+
+
+def test_each_group_is_point_symmetric_about_the_centre(array):
+    """Design review R8: every group of each side, both ladders together and
+    the active units as a whole have their centroid at the array centre; each
+    unit has a partner of its group and side at its point reflection."""
+    _, _, ext, cls = array
+    xs = [r.x for r in ext.resistors]
+    ys = [r.y for r in ext.resistors]
+    cx, cy = (min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2
+    for (side, group), units in cls.groups.items():
+        assert units, (side, group)
+        mx = sum(r.x for r in units) / len(units) - cx
+        my = sum(r.y for r in units) / len(units) - cy
+        assert abs(mx) < NM and abs(my) < NM, (side, group, mx, my)
+        spots = {(round(r.x - cx, 3), round(r.y - cy, 3)) for r in units}
+        assert all((-x + 0.0, -y + 0.0) in spots for (x, y) in spots), (side, group)
+    # side a's units of a group and side b's mirror each other in x
+    for group in ("ladder", "n", "f", "k"):
+        a = {(round(r.x - cx, 3), round(r.y - cy, 3)) for r in cls.groups[("a", group)]}
+        b = {(round(cx - r.x, 3), round(r.y - cy, 3)) for r in cls.groups[("b", group)]}
+        assert a == b, group
+
+
+def test_dummies_present(array):
+    _, _, _, cls = array
+    assert len(cls.dummies) > 0
+
+
+def _edit(src, dst, change):
+    layout = db.Layout()
+    layout.read(str(src))
+    change(layout, layout.top_cells()[0])
+    layout.write(str(dst))
+    return resnet.classify(resnet.read(dst))
+
+
+def test_a_via1_left_out_fails(array, tmp_path):
+    _, gds, _, _ = array
+
+    def drop_via(layout, top):
+        shapes = top.shapes(layout.layer(*LAYERS["via1"]))
+        first = min(shapes.each(), key=lambda s: (s.bbox().center().y, s.bbox().center().x))
+        shapes.erase(first)
+
+    cls = _edit(gds, tmp_path / "open.gds", drop_via)
+    assert not cls.ok
+    assert cls.problems
+
+
+def test_a_poly_bridge_between_strips_fails(array, tmp_path):
+    _, gds, ext, cls = array
+    active = sorted((r for g in cls.groups.values() for r in g), key=lambda r: (r.y, r.x))
+    a, b = next((p, q) for p, q in zip(active, active[1:])
+                if p.y == q.y and q.x - p.x < 2 * p.w and p.b != q.b)
+    yb = a.y + a.l / 2 + 1.0
+
+    def bridge(layout, top):
+        d = 1 / layout.dbu
+        top.shapes(layout.layer(*LAYERS["poly"])).insert(db.Box(
+            round((a.x + a.w / 2 - 0.05) * d), round((yb - 0.05) * d),
+            round((b.x - b.w / 2 + 0.05) * d), round((yb + 0.05) * d)))
+
+    cls2 = _edit(gds, tmp_path / "short.gds", bridge)
+    assert not cls2.ok
+    assert cls2.problems
+
+
+# The reader's errors.
+
+def test_missing_file(tmp_path):
+    with pytest.raises(ResNetError, match="GDS file not found"):
+        resnet.read(tmp_path / "none.gds")
+
+
+def test_garbled_file(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(random.Random(7).randbytes(4096))
+    with pytest.raises(ResNetError, match="is not a GDSII stream"):
+        resnet.read(path)
+
+
+def test_truncated_gds(tmp_path):
+    path = tmp_path / "truncated.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + random.Random(8).randbytes(64))
+    with pytest.raises(ResNetError, match="not a readable GDSII stream"):
+        resnet.read(path)
+
+
+def test_layout_without_a_cell(tmp_path):
+    path = tmp_path / "nocell.gds"
+    db.Layout().write(str(path))
+    with pytest.raises(ResNetError, match="holds no top cell"):
+        resnet.read(path)
+
+
+def test_empty_cell(tmp_path):
+    path = tmp_path / "empty.gds"
+    layout = db.Layout()
+    layout.create_cell("empty")
+    layout.write(str(path))
+    with pytest.raises(ResNetError, match="cell empty has no resistor body"):
+        resnet.read(path)
+
+
+def test_two_top_cells(tmp_path):
+    path = tmp_path / "two.gds"
+    layout = db.Layout()
+    layout.create_cell("one")
+    layout.create_cell("two")
+    layout.write(str(path))
+    with pytest.raises(ResNetError, match="2 top cells"):
+        resnet.read(path)
+
+
+# Small layouts drawn here: strips 1 um wide, 5 um long, heads 1 um, 4 um apart.
+
+HW, BODY, HEAD = 0.5, 5.0, 1.0
+
+
+class Sketch:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("sketch")
+
+    def box(self, name, x0, y0, x1, y1):
+        d = 1000
+        self.top.shapes(self.layout.layer(*LAYERS[name])).insert(
+            db.Box(round(x0 * d), round(y0 * d), round(x1 * d), round(y1 * d)))
+
+    def text(self, s, x, y, metal="met1"):
+        self.top.shapes(self.layout.layer(*LAYERS[f"{metal}_label"])).insert(
+            db.Text(s, round(x * 1000), round(y * 1000)))
+
+    def strip(self, x, hw=HW, body=BODY, top_head=True):
+        """A strip with its body from y = 0 to `body`; returns the centres of its met1 pads."""
+        self.box("poly", x - hw, -HEAD, x + hw, body + (HEAD if top_head else 0))
+        self.box("polyres", x - hw, 0, x + hw, body)
+        pads = []
+        for y0 in (-HEAD, body) if top_head else (-HEAD,):
+            for name in ("licon", "mcon"):
+                self.box(name, x - 0.085, y0 + 0.4, x + 0.085, y0 + 0.57)
+            for name in ("li", "met1"):
+                self.box(name, x - hw + 0.1, y0 + 0.1, x + hw - 0.1, y0 + HEAD - 0.1)
+            pads.append((x, y0 + HEAD / 2))
+        return pads
+
+    def ports(self, skip=()):
+        """Every port of the array not labelled yet, each on its own met1 square."""
+        for i, p in enumerate(q for q in ladder.ports() if q not in skip):
+            self.box("met1", 4 * i, -20, 4 * i + 1, -19)
+            self.text(p, 4 * i + 0.5, -19.5)
+
+    def read(self, tmp_path):
+        path = tmp_path / "sketch.gds"
+        self.layout.write(str(path))
+        return resnet.read(path)
+
+
+def _chain_sketch(order):
+    """Units 1 and 2 in series from inp to vgp, and a dummy tied end to end;
+    the strips drawn in the given order."""
+    s = Sketch()
+    pads = {x: s.strip(x) for x in order}
+    (b1, t1), (b2, t2), (b3, t3) = pads[0], pads[4], pads[8]
+    s.box("met1", 0, t1[1] - 0.2, 4, t1[1] + 0.2)
+    s.text("inp", *b1)
+    s.text("vgp", *b2)
+    s.box("met1", 8.3, b3[1], 9.5, b3[1] + 0.3)
+    s.box("met1", 9.2, b3[1], 9.5, t3[1])
+    s.box("met1", 8.3, t3[1] - 0.3, 9.5, t3[1])
+    s.ports(skip=("inp", "vgp"))
+    return s
+
+
+def test_chain_of_two_and_a_tied_dummy(tmp_path):
+    ext = _chain_sketch((0, 4, 8)).read(tmp_path)
+    assert len(ext.resistors) == 3
+    assert [r.nets for r in ext.resistors] == [("inp", "$1"), ("vgp", "$1"), ("$2", "$2")]
+    cls = resnet.classify(ext)
+    assert cls.counts["a"]["n"] == 2
+    assert [(r.x, r.y) for r in cls.groups[("a", "n")]] == [(0.0, 2.5), (4.0, 2.5)]
+    assert [(r.x, r.y) for r in cls.dummies] == [(8.0, 2.5)]
+    assert cls.unclassified == []
+    # The groups that are not drawn have no count and a problem each, never a zero.
+    assert cls.counts["a"]["f"] is None and cls.counts["b"]["n"] is None
+    assert any("side a: the f chain from vgp to fbp is not found" in p for p in cls.problems)
+    assert not cls.ok
+
+
+def test_net_ids_do_not_follow_the_drawing_order(tmp_path):
+    one = _chain_sketch((0, 4, 8)).read(tmp_path)
+    (tmp_path / "other").mkdir()
+    other = _chain_sketch((8, 4, 0)).read(tmp_path / "other")
+    assert one.resistors == other.resistors
+
+
+@pytest.mark.parametrize("end", [0, 1])
+def test_an_end_on_vsub_is_a_dummy(tmp_path, end):
+    s = Sketch()
+    pads = s.strip(0)
+    s.text("vsub", *pads[end])
+    s.text("inp", *pads[1 - end])
+    s.ports(skip=("vsub", "inp"))
+    cls = resnet.classify(s.read(tmp_path))
+    assert len(cls.dummies) == 1 and cls.unclassified == []
+
+
+def test_two_ports_on_one_net_are_a_short(tmp_path):
+    s = Sketch()
+    b1, t1 = s.strip(0)
+    s.text("inp", *b1)
+    s.text("fbp", *t1)
+    s.text("vgp", *t1)
+    s.ports(skip=("inp", "fbp", "vgp"))
+    cls = resnet.classify(s.read(tmp_path))
+    assert "ports vgp, fbp are one net: a short" in cls.problems
+
+
+def test_missing_port_label(tmp_path):
+    s = Sketch()
+    s.strip(0)
+    s.ports(skip=("fbn",))
+    with pytest.raises(ResNetError, match="lacks the port label\\(s\\) fbn"):
+        resnet.classify(s.read(tmp_path))
+
+
+def test_label_off_metal(tmp_path):
+    s = Sketch()
+    s.strip(0)
+    s.text("inp", 30, 30)
+    with pytest.raises(ResNetError, match="label 'inp' at \\(30.000, 30.000\\) um sits on no met1 shape"):
+        s.read(tmp_path)
+
+
+def test_a_strip_with_one_end_is_unclassified(tmp_path):
+    s = Sketch()
+    (b1,) = s.strip(0, top_head=False)
+    s.text("inp", *b1)
+    s.ports(skip=("inp",))
+    cls = resnet.classify(s.read(tmp_path))
+    assert [r.nets for r in cls.unclassified] == [("inp",)]
+    assert "resistor at (0.000, 2.500) um between inp has 1 ends, not 2" in cls.problems
+
+
+@pytest.mark.parametrize("hw, body", [(0.705, 12.0), (2.865, 0.5)])
+def test_drawn_w_and_l_of_another_strip(tmp_path, hw, body):
+    s = Sketch()
+    s.strip(0, hw=hw, body=body)
+    (r,) = s.read(tmp_path).resistors
+    assert abs(r.w - 2 * hw) < NM and abs(r.l - body) < NM
+    assert (r.x, r.y) == (0.0, body / 2)
+
+
+def test_a_body_without_heads_is_unclassified(tmp_path):
+    s = Sketch()
+    s.box("poly", 0, 0, 1, 5)
+    s.box("polyres", 0, 0, 1, 5)
+    s.ports()
+    ext = s.read(tmp_path)
+    assert [(r.nets, r.w, r.l) for r in ext.resistors] == [((), None, None)]
+    cls = resnet.classify(ext)
+    assert len(cls.unclassified) == 1 and not cls.ok
+    assert "resistor at (0.500, 2.500) um between no net has 0 ends, not 2" in cls.problems
+
+
+def test_command_line(tmp_path, capsys):
+    gds = tmp_path / "rarray.gds"
+    rarray.draw(ladder.load(RECORDS["design"]), gds)
+    assert resnet.main([str(gds), "--record", str(RECORDS["design"])]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "resnet: pass"
+    assert resnet.main([str(gds.parent / "none.gds")]) == 1
+    assert "GDS file not found" in capsys.readouterr().err

@@ -1,0 +1,49 @@
+# hoytrim
+
+hoytrim sizes, draws and signs off `trimamp`: a microwatt, fully differential
+gain stage on sky130A for sensor-bridge front ends. A 7-bit code trims its
+gain from 0.9 to 1.1 in 128 equidistant steps, through two R-2R ladders of
+res_xhigh_po units, a sign multiplexer and a folded-cascode amplifier. It
+follows the paper "Digitally Adjustable Differential Gain Stage" (Gradišek and
+Strle), sections 2.1 to 2.4.
+
+## Set-up
+
+On a fresh machine two commands do all the set-up:
+
+    make          # the main job: netlists, layout and sign-off
+    make test     # the tests
+
+Both create the Python virtual environment (`.venv`, from the pinned
+`requirements.txt`) that they need.
+
+## Tools the project needs
+
+- `signoff`, the project's sign-off command (`signoff help`). It judges what
+  hoytrim builds: DRC, LVS, extraction and the specification's rows over its
+  corners. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+  means that all that failed is on the pending list, `signoff/pending`.
+- ngspice, Magic, Netgen and KLayout, which `signoff` and the tests run.
+- The sky130A process kit under `$PDK_ROOT`.
+
+## What is built
+
+| part | source | built file |
+|---|---|---|
+| design record (provisional) | `design/ladder.json` | |
+| res_xhigh_po unit | `hoytrim/layout/res.py` | a cell of the array |
+| resistor array `rarray` | `hoytrim/layout/rarray.py` | `build/gds/rarray.gds` |
+| its schematic | `templates/cells/rarray.spice.j2`, `hoytrim/netlist.py` | `build/cells/rarray.spice` |
+| sign-off configuration | `signoff/trimamp.toml` | `build/signoff/trimamp/report.json` |
+
+What the specification asks for and is not built or met yet is listed, with
+its reason, in `signoff/pending`; CI prints it. `docs/review.md` holds the
+project's review table.
+
+## Commands
+
+    make netlists   # render build/cells/*.spice from the design record
+    make layout     # draw build/gds/rarray.gds
+    make signoff    # signoff run signoff/trimamp.toml
+    signoff lock    # compare the locked specification files with the project's copies
+    .ci/run         # what CI runs
