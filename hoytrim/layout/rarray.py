@@ -126,13 +126,12 @@ def plan(rec):
         last = h - e if u == r - 1 else h
         vs = range(last) if u % 2 == 0 else range(last - 1, -1, -1)
         places += [(u, v) for v in vs]
-    empty_places = [(r - 1, v) for v in range(h - e, h)]
+    empty = [(r - 1, v) for v in range(h - e, h)]
     groups, i = {}, 0
     for g in ORDER:
         groups[g] = places[i:i + q[g]]
         i += q[g]
     assert i == len(places)
-    empty = empty_places
 
     def slot(side, half, u, v):
         # half 0: the upper-right slot of side a (the upper-left of b); half 1: its reflection
@@ -193,15 +192,6 @@ def plan(rec):
             for half in (0, 1):
                 dummies.append(slot(side, half, u, v))
     return Plan(rows=R, cols=C, px=px, units=placed, dummies=dummies, groups=groups)
-
-
-@dataclass
-class Pin:
-    unit: str
-    net: str
-    x: float          # stub centre line
-    y_pad: float      # pad edge that faces the channel
-    upper: bool       # True: the pad lies above the channel
 
 
 def draw(rec, gds, name="rarray"):

@@ -45,5 +45,6 @@ project's review table.
     make netlists   # render build/cells/*.spice from the design record
     make layout     # draw build/gds/rarray.gds
     make signoff    # signoff run signoff/trimamp.toml
+    make endgain    # study: end gains under resistor mismatch, 400 samples (docs/endgain.md)
     signoff lock    # compare the locked specification files with the project's copies
     .ci/run         # what CI runs

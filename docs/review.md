@@ -26,13 +26,17 @@ on and their date.
 `.ci/run` on a clean clone of main, under `taskset -c 0,1`, with an empty
 HOME. Counts: 1 cell (rarray: 232 units, 128 dummies), 3 faults, no bench.
 
-| stage | minutes |
-|---|---|
-| install (venv) | to be measured |
-| tests (make test) | to be measured |
-| build (netlists, layout) | to be measured |
-| signoff run | to be measured |
-| whole | to be measured |
+Run on commit 3a01a69, 2026-12-24 (machine clock), `.ci/run` in a fresh
+clone under `taskset -c 0,1` with an empty HOME; the minutes are those that
+`.ci/run` prints for each stage.
+
+| stage | counts | minutes |
+|---|---|---|
+| install (venv from PyPI) | 3 packages | 0.1 |
+| tests (make test) | 75 tests; 42 ngspice runs of the end-gain study's tests | 2.2 |
+| build (netlists, layout) | 1 netlist, 1 GDS | 0.0 (under 3 s) |
+| signoff run | drc, lvs, pex of 1 cell; 3 faults, each a layout rebuild with drc or lvs | 0.4 |
+| whole `.ci/run` | | 2.7 |
 
 ## Second review of the plan
 
