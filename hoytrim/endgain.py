@@ -83,12 +83,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
-from hoytrim import ROOT, ladder
+from hoytrim import ROOT, ladder, netlist
 from hoytrim.kit import LIMITS, Kit, KitError
 
-TEMPLATES = ROOT / "templates"
 TEMPLATE = "benches/endgain_mc.sp.j2"
 ARRAY = ROOT / "build" / "cells" / "rarray.spice"
 RUNS = ROOT / "build" / "runs" / "endgain"
@@ -149,7 +146,11 @@ def limits(path=LIMITS):
     path = Path(path)
     if not path.is_file():
         raise EndgainError(f"limits file not found: {path}")
-    rows = {row.get("name"): row for row in tomllib.loads(path.read_text()).get("spec", [])}
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as err:
+        raise EndgainError(f"limits file {path} is not valid TOML: {err}") from err
+    rows = {row.get("name"): row for row in data.get("spec", [])}
     out = {}
     for name in FIGURES:
         row = rows.get(name)
@@ -221,10 +222,8 @@ def switches():
 def render(rec, kit, array, mismatch, seed=None, record_name="design/ladder.json",
            array_about="build/cells/rarray.spice"):
     """The deck of one run."""
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     nodes = {"fbp": "outn", "fbn": "outp"}
-    return env.get_template(TEMPLATE).render(
+    return netlist.env().get_template(TEMPLATE).render(
         rec=rec, record_name=record_name, section=kit.model_section("tt", mismatch),
         lib_line=kit.lib_line("tt", mismatch), array=str(array), array_about=array_about,
         seed=seed, magnitude=MAGNITUDE, vcm=VCM, vd=VD, aol=AOL, ron=RON, roff=ROFF,
@@ -386,6 +385,7 @@ def main(argv=None):
                     help="mismatch on the n and f chains only")
     args = ap.parse_args(argv)
     out = Path(args.out) if args.out else (RUNS.with_name("endgain_nf") if args.only_nf else RUNS)
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     try:
         rows, _, either = study(args.samples, args.seed, jobs=args.jobs, out=out,
                                 only_nf=args.only_nf)
@@ -393,9 +393,8 @@ def main(argv=None):
         print(f"endgain: {err}", file=sys.stderr)
         return 1
     text = table(rows, either, args.samples, args.seed, args.only_nf)
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     cmd = "python -m hoytrim.endgain " + " ".join(argv if argv is not None else sys.argv[1:])
-    (out / "summary.txt").write_text(f"{cmd}\n{stamp}\n{text}\n")
+    (out / "summary.txt").write_text(f"{cmd}\nstarted {stamp}\n{text}\n")
     print(text)
     print(f"per-sample figures: {out / 'endgain.csv'}")
     return 0

@@ -102,6 +102,19 @@ def test_limits_are_the_specification_s():
     assert (lim["gain_low"].low, lim["gain_low"].high) == (0.898, 0.902)
 
 
+def test_missing_garbled_and_short_limits_fail(tmp_path):
+    with pytest.raises(endgain.EndgainError, match="not found"):
+        endgain.limits(tmp_path / "none.toml")
+    bad = tmp_path / "bad.toml"
+    bad.write_text("[[spec]\nname = ")
+    with pytest.raises(endgain.EndgainError, match="not valid TOML"):
+        endgain.limits(bad)
+    short = tmp_path / "short.toml"
+    short.write_text('[[spec]]\nname = "gain_high"\nmin = 1.098\nmax = 1.102\n')
+    with pytest.raises(endgain.EndgainError, match="no row 'gain_low'"):
+        endgain.limits(short)
+
+
 def test_parse_rejects_missing_and_garbled_figures():
     good = "gain_high = 1.100469429512e+00\ngain_low = 8.995210216381e-01\n"
     assert endgain.parse(good, "x") == {"gain_high": pytest.approx(1.100469429512),
