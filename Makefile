@@ -1,5 +1,5 @@
 # hoytrim: the design flow of trimamp.
-#   make          the main job: netlists, layout and sign-off
+#   make          the main job: netlists, layout, layout check and sign-off
 #   make test     the tests
 # Every target that runs Python makes the virtual environment first.
 
@@ -9,9 +9,9 @@ PY      := $(VENV)/bin/python
 RECORD  := design/ladder.json
 SIGNOFF ?= signoff
 
-.PHONY: all venv netlists layout signoff test endgain clean
+.PHONY: all venv netlists layout check-layout signoff test endgain clean
 
-all: signoff
+all: check-layout signoff
 
 venv: $(VENV)/done
 
@@ -25,6 +25,10 @@ netlists: venv
 
 layout: venv
 	$(PY) -m hoytrim.layout.rarray --record $(RECORD) --out build/gds/rarray.gds
+
+# Own layout check of every array: dummy ring, centroids, input shield
+check-layout: layout
+	$(PY) -m hoytrim.checks.layout --cell rarray build/gds/rarray.gds
 
 signoff: netlists layout
 	$(SIGNOFF) run signoff/trimamp.toml

@@ -30,6 +30,7 @@ from hoytrim.checks.resnet import ResNetError
 from hoytrim.kit import LAYERS
 from hoytrim.layout import rarray
 
+from tests.cases.sketch import Sketch
 from tests.conftest import CASES, ROOT
 
 RECORDS = {"design": ROOT / "design" / "ladder.json",
@@ -188,50 +189,8 @@ def test_two_top_cells(tmp_path):
         resnet.read(path)
 
 
-# Small layouts drawn here: strips 1 um wide, 5 um long, heads 1 um, 4 um apart.
-
-HW, BODY, HEAD = 0.5, 5.0, 1.0
-
-
-class Sketch:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("sketch")
-
-    def box(self, name, x0, y0, x1, y1):
-        d = 1000
-        self.top.shapes(self.layout.layer(*LAYERS[name])).insert(
-            db.Box(round(x0 * d), round(y0 * d), round(x1 * d), round(y1 * d)))
-
-    def text(self, s, x, y, metal="met1"):
-        self.top.shapes(self.layout.layer(*LAYERS[f"{metal}_label"])).insert(
-            db.Text(s, round(x * 1000), round(y * 1000)))
-
-    def strip(self, x, hw=HW, body=BODY, top_head=True):
-        """A strip with its body from y = 0 to `body`; returns the centres of its met1 pads."""
-        self.box("poly", x - hw, -HEAD, x + hw, body + (HEAD if top_head else 0))
-        self.box("polyres", x - hw, 0, x + hw, body)
-        pads = []
-        for y0 in (-HEAD, body) if top_head else (-HEAD,):
-            for name in ("licon", "mcon"):
-                self.box(name, x - 0.085, y0 + 0.4, x + 0.085, y0 + 0.57)
-            for name in ("li", "met1"):
-                self.box(name, x - hw + 0.1, y0 + 0.1, x + hw - 0.1, y0 + HEAD - 0.1)
-            pads.append((x, y0 + HEAD / 2))
-        return pads
-
-    def ports(self, skip=()):
-        """Every port of the array not labelled yet, each on its own met1 square."""
-        for i, p in enumerate(q for q in ladder.ports() if q not in skip):
-            self.box("met1", 4 * i, -20, 4 * i + 1, -19)
-            self.text(p, 4 * i + 0.5, -19.5)
-
-    def read(self, tmp_path):
-        path = tmp_path / "sketch.gds"
-        self.layout.write(str(path))
-        return resnet.read(path)
-
+# Small layouts drawn by tests/cases/sketch.py: strips 1 um wide, 5 um long,
+# heads 1 um, 4 um apart.
 
 def _chain_sketch(order):
     """Units 1 and 2 in series from inp to vgp, and a dummy tied end to end;

@@ -94,6 +94,7 @@ class Extraction:
     cell: str
     resistors: list   # Resistor, sorted by (y, x)
     labels: dict      # label text -> names of the nets that carry it (one for a good cell)
+    extent: dict = field(default_factory=dict)   # labelled net name -> (x0, y0, x1, y1) of its shapes, um
 
 
 @dataclass
@@ -202,7 +203,7 @@ def read(path, cell=None):
     l2n.extract_netlist()
 
     # Labels: net (cluster id) -> label texts, at their positions.
-    found = {}
+    found, net_by_id = {}, {}
     for metal, text_layer in LABELS:
         for t in db.Texts(top.begin_shapes_rec(layout.layer(*LAYERS[text_layer]))).each():
             net = l2n.probe_net(regions[metal], db.Point(t.x, t.y))
@@ -210,6 +211,7 @@ def read(path, cell=None):
                 raise ResNetError(f"{path}: label '{t.string}' at ({t.x * dbu:.3f}, {t.y * dbu:.3f}) um "
                                   f"sits on no {metal} shape")
             found.setdefault(net.cluster_id, []).append((t.y, t.x, t.string))
+            net_by_id[net.cluster_id] = net
     names = {}
     first = {}
     for cid, texts in sorted(found.items(), key=lambda kv: min(kv[1])):
@@ -222,6 +224,15 @@ def read(path, cell=None):
             labels.setdefault(s, []).append(names[cid])
     for s in labels:
         labels[s].sort()
+
+    # Extent of each labelled net over every conductor
+    extent = {}
+    for cid, net in net_by_id.items():
+        shapes = db.Region()
+        for name in CONDUCTORS:
+            shapes += l2n.shapes_of_net(net, regions[name], True)
+        b = shapes.bbox()
+        extent[names[cid]] = (b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu)
 
     # Bodies, their ends and the nets of the ends.
     term = bodies.edges() & regions["head"].edges()
@@ -254,7 +265,7 @@ def read(path, cell=None):
                 count += 1
                 names[cid] = f"${count}"
         resistors.append(Resistor(x=cx, y=cy, w=w, l=l, nets=tuple(names[c] for c in cids)))
-    return Extraction(path=str(path), cell=top.name, resistors=resistors, labels=labels)
+    return Extraction(path=str(path), cell=top.name, resistors=resistors, labels=labels, extent=extent)
 
 
 def _side_ports(side):

@@ -1,0 +1,295 @@
+# ----------------------------------------------------------------------
+# layout.py: own check of dummy ring, centroids and input shield
+# ----------------------------------------------------------------------
+import sys
+from collections import Counter
+from dataclasses import dataclass, field
+
+from hoytrim import ladder
+from hoytrim.checks import resnet
+from hoytrim.checks.resnet import ResNetError
+
+TOL         = 0.005   # um: the manufacturing grid
+INPUTS      = ("inp", "inn")
+EDGES       = ("bottom", "right", "top", "left")
+
+
+class LayoutCheckError(Exception):
+    """A layout whose array the check cannot read."""
+
+
+@dataclass
+class Strip:
+    x: float
+    y: float
+    dummy: bool
+    row: int = -1
+    col: int = -1
+
+
+@dataclass
+class Report:
+    path: str
+    cell: str
+    strips: list
+    rows: list                    # y of each row of strips, bottom up
+    pitch: float
+    centre: tuple
+    ring: list = field(default_factory=list)       # places where the ring is open, in walking order
+    holes: list = field(default_factory=list)      # active strips without a neighbour at the pitch
+    offsets: list = field(default_factory=list)    # (group, dx, dy), um
+    worst: tuple = None
+    untraced: list = field(default_factory=list)   # problems of tracing the groups
+    shield: str = ""
+    shield_ok: bool = True
+
+    @property
+    def limit(self):
+        return self.pitch / 4
+
+    @property
+    def centroid_ok(self):
+        return not self.untraced and self.worst is not None and size(self.worst) <= self.limit + 1e-9
+
+    @property
+    def ok(self):
+        return not self.ring and not self.holes and self.centroid_ok and self.shield_ok
+
+
+def size(offset):
+    """Larger of |dx| and |dy| of an offset (group, dx, dy)."""
+    return max(abs(offset[1]), abs(offset[2]))
+
+
+# ======================================================================
+# Grid of strips
+# ======================================================================
+def rows_of(resistors):
+    """Row index of each resistor: bodies whose y spans overlap share a row."""
+    spans = sorted((r.y - r.l / 2, r.y + r.l / 2, i) for i, r in enumerate(resistors))
+    row_of, rows, top = {}, [], None
+    for lo, hi, i in spans:
+        if top is None or lo > top - TOL:
+            rows.append([])
+            top = hi
+        top = max(top, hi)
+        rows[-1].append(i)
+        row_of[i] = len(rows) - 1
+    centres = [sum(resistors[i].y for i in members) / len(members) for members in rows]
+    return row_of, centres
+
+
+def pitch_of(resistors, row_of):
+    """Most common spacing of neighbouring strips within a row (the smallest on a tie)."""
+    by_row = {}
+    for i, r in enumerate(resistors):
+        by_row.setdefault(row_of[i], []).append(r.x)
+    spacings = Counter()
+    for xs in by_row.values():
+        xs.sort()
+        for a, b in zip(xs, xs[1:]):
+            if b - a > TOL:
+                spacings[round(round((b - a) / TOL) * TOL, 6)] += 1
+    if not spacings:
+        raise LayoutCheckError("no two strips stand side by side in a row, so the array has no pitch")
+    most = max(spacings.values())
+    return min(s for s, c in spacings.items() if c == most)
+
+
+def grid(ext):
+    """Strips of the layout on their rows and columns, the pitch, the row centres."""
+    if not ext.resistors:
+        raise LayoutCheckError(f"{ext.path}: cell {ext.cell} has no resistor")
+    if any(r.l is None for r in ext.resistors):
+        bad = next(r for r in ext.resistors if r.l is None)
+        raise LayoutCheckError(f"{ext.path}: {bad} has no head, so its length is unknown")
+    vsub = ext.labels.get("vsub", [None])[0]
+    row_of, centres = rows_of(ext.resistors)
+    pitch = pitch_of(ext.resistors, row_of)
+    residues = Counter(round(round((r.x % pitch) / TOL) * TOL, 6) % pitch for r in ext.resistors)
+    origin = residues.most_common(1)[0][0]
+    strips = []
+    for i, r in enumerate(ext.resistors):
+        col = round((r.x - origin) / pitch)
+        if abs(r.x - origin - col * pitch) > TOL:
+            raise LayoutCheckError(f"{ext.path}: {r} is off the column grid of pitch {pitch:.3f} um")
+        dummy = len(r.nets) == 2 and (r.a == r.b or vsub in r.nets)
+        strips.append(Strip(x=r.x, y=r.y, dummy=dummy, row=row_of[i], col=col))
+    return strips, pitch, centres
+
+
+# ======================================================================
+# Ring and neighbours
+# ======================================================================
+def ring(strips, pitch, centres):
+    """Places where the dummy ring is open, walking round from the bottom left
+    corner, and active strips that lack a neighbour at the pitch."""
+    at = {}
+    for s in strips:
+        if (s.row, s.col) in at:
+            raise LayoutCheckError(f"two strips stand at one place, ({s.x:.3f}, {s.y:.3f}) um")
+        at[(s.row, s.col)] = s
+    active = [s for s in strips if not s.dummy]
+    if not active:
+        raise LayoutCheckError("the layout has no active strip, only dummies")
+    r0 = min(s.row for s in active)
+    r1 = max(s.row for s in active)
+    c0 = min(s.col for s in active)
+    c1 = max(s.col for s in active)
+    any_col = next(iter(at.values()))
+    x_of = lambda c: any_col.x + (c - any_col.col) * pitch
+
+    # walk round the ring
+    walk = [("bottom", r0 - 1, c) for c in range(c0 - 1, c1 + 2)]
+    walk += [("right", r, c1 + 1) for r in range(r0, r1 + 1)]
+    walk += [("top", r1 + 1, c) for c in range(c1 + 1, c0 - 2, -1)]
+    walk += [("left", r, c0 - 1) for r in range(r1, r0 - 1, -1)]
+    opened = []
+    for edge, r, c in walk:
+        if not 0 <= r < len(centres):
+            line = f"{edge} edge: no row of strips {'below' if r < 0 else 'above'} the active rows"
+            if line not in opened:
+                opened.append(line)
+            continue
+        s = at.get((r, c))
+        if s is None:
+            opened.append(f"{edge} edge, row {r} column {c}, at ({x_of(c):.3f}, {centres[r]:.3f}) um: no strip")
+        elif not s.dummy:
+            opened.append(f"{edge} edge, row {r} column {c}, at ({s.x:.3f}, {s.y:.3f}) um: an active strip")
+
+    holes = []
+    for s in sorted(active, key=lambda s: (s.row, s.col)):
+        for side, c in (("left", s.col - 1), ("right", s.col + 1)):
+            if (s.row, c) not in at:
+                holes.append(f"active strip at ({s.x:.3f}, {s.y:.3f}) um has no strip on its {side} "
+                             f"at the pitch of {pitch:.3f} um")
+    return opened, holes
+
+
+# ======================================================================
+# Centroids
+# ======================================================================
+def centroid(points):
+    return (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+
+
+def offsets(groups, centre):
+    """Offset of each group's centroid from the centre, and of ladder a from
+    ladder b; the worst is the largest of |dx| and |dy| (the first on a tie)."""
+    out = []
+    for name, points in groups.items():
+        cx, cy = centroid(points)
+        out.append((name, round(cx - centre[0], 6) + 0.0, round(cy - centre[1], 6) + 0.0))
+    if "ladder a" in groups and "ladder b" in groups:
+        (ax, ay), (bx, by) = centroid(groups["ladder a"]), centroid(groups["ladder b"])
+        out.append(("ladder a against b", round(ax - bx, 6) + 0.0, round(ay - by, 6) + 0.0))
+    worst = None
+    for o in out:
+        if worst is None or size(o) > size(worst):
+            worst = o
+    return out, worst
+
+
+def traced_groups(ext):
+    """Matched groups of each side, traced from the labelled nets."""
+    cls = resnet.classify(ext)
+    groups = {}
+    for side in ladder.SIDES:
+        for g in ladder.GROUPS:
+            members = cls.groups.get((side, g))
+            if members:
+                groups[f"{g} {side}"] = [(r.x, r.y) for r in members]
+    return groups, cls.problems + [f"unclassified: {r}" for r in cls.unclassified]
+
+
+# ======================================================================
+# Input shield
+# ======================================================================
+def shield(ext):
+    """(ok, text): the shield check waits for the input routes."""
+    bodies = [(r.x - r.w / 2, r.y - r.l / 2, r.x + r.w / 2, r.y + r.l / 2) for r in ext.resistors]
+    x0 = min(b[0] for b in bodies)
+    y0 = min(b[1] for b in bodies)
+    x1 = max(b[2] for b in bodies)
+    y1 = max(b[3] for b in bodies)
+    leaving = []
+    for net in INPUTS:
+        for name in ext.labels.get(net, []):
+            e = ext.extent[name]
+            if e[0] < x0 - TOL or e[1] < y0 - TOL or e[2] > x1 + TOL or e[3] > y1 + TOL:
+                leaving.append(net)
+    if leaving:
+        return False, (f"FAIL: the route of {', '.join(sorted(set(leaving)))} leaves the array, "
+                       f"and the shield check is not built yet")
+    return True, "not checked: no route of inp or inn leaves the array"
+
+
+# ======================================================================
+# Whole check
+# ======================================================================
+def check(path, cell=None):
+    ext = resnet.read(path, cell)
+    strips, pitch, centres = grid(ext)
+    # centre of every body, the ring's included
+    xs = [r.x - r.w / 2 for r in ext.resistors] + [r.x + r.w / 2 for r in ext.resistors]
+    ys = [r.y - r.l / 2 for r in ext.resistors] + [r.y + r.l / 2 for r in ext.resistors]
+    centre = ((min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2)
+    report = Report(path=str(path), cell=ext.cell, strips=strips, rows=centres, pitch=pitch, centre=centre)
+    report.ring, report.holes = ring(strips, pitch, centres)
+    groups, report.untraced = traced_groups(ext)
+    if groups:
+        report.offsets, report.worst = offsets(groups, centre)
+    else:
+        report.untraced.append("no matched group was traced")
+    report.shield_ok, report.shield = shield(ext)
+    return report
+
+
+def show(report):
+    """The report as printed lines."""
+    active = sum(not s.dummy for s in report.strips)
+    lines = [f"layout check: {report.path}, cell {report.cell}",
+             f"  strips {len(report.strips)}: {active} active, {len(report.strips) - active} dummies, "
+             f"{len(report.rows)} rows; pitch {report.pitch:.3f} um"]
+    if report.ring:
+        lines.append(f"  ring open: {report.ring[0]}")
+        lines += [f"    also open: {line}" for line in report.ring[1:]]
+    else:
+        lines.append("  ring: closed on all four edges")
+    lines += [f"  hole: {line}" for line in report.holes]
+    lines.append(f"  centroids from the array centre ({report.centre[0]:.3f}, {report.centre[1]:.3f}) um, "
+                 f"limit {report.limit:.3f} um (a quarter of the pitch):")
+    lines.append(f"    {'group':20s} {'dx um':>9s} {'dy um':>9s}")
+    for name, dx, dy in report.offsets:
+        lines.append(f"    {name:20s} {dx:9.3f} {dy:9.3f}")
+    lines += [f"  not traced: {p}" for p in report.untraced]
+    if report.worst is not None:
+        name, dx, dy = report.worst
+        verdict = "within the limit" if size(report.worst) <= report.limit + 1e-9 else "centroid off"
+        lines.append(f"  worst: {name}, {size(report.worst):.3f} um ({dx:.3f}, {dy:.3f}): {verdict}")
+    lines.append(f"  input shield: {report.shield}")
+    lines.append(f"layout check: {'pass' if report.ok else 'FAIL'}")
+    return lines
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(description="check the dummy ring, the centroids and the input shield")
+    ap.add_argument("gds", nargs="+")
+    ap.add_argument("--cell", default=None, help="cell to check (default: the single top cell)")
+    args = ap.parse_args(argv)
+    failed = False
+    for path in args.gds:
+        try:
+            report = check(path, args.cell)
+        except (ResNetError, LayoutCheckError) as err:
+            print(f"layout check: {path}: FAIL: {err}")
+            failed = True
+            continue
+        print("\n".join(show(report)))
+        failed = failed or not report.ok
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -11,7 +11,7 @@ Strle), sections 2.1 to 2.4.
 
 On a fresh machine two commands do all the set-up:
 
-    make          # the main job: netlists, layout and sign-off
+    make          # the main job: netlists, layout, layout check and sign-off
     make test     # the tests
 
 Both create the Python virtual environment (`.venv`, from the pinned
@@ -34,6 +34,7 @@ Both create the Python virtual environment (`.venv`, from the pinned
 | res_xhigh_po unit | `hoytrim/layout/res.py` | a cell of the array |
 | resistor array `rarray` | `hoytrim/layout/rarray.py` | `build/gds/rarray.gds` |
 | its schematic | `templates/cells/rarray.spice.j2`, `hoytrim/netlist.py` | `build/cells/rarray.spice` |
+| own layout check (dummy ring, centroids) | `hoytrim/checks/layout.py` | its report, printed by `make check-layout` |
 | sign-off configuration | `signoff/trimamp.toml` | `build/signoff/trimamp/report.json` |
 
 What the specification asks for and is not built or met yet is listed, with
@@ -44,6 +45,7 @@ project's review table.
 
     make netlists   # render build/cells/*.spice from the design record
     make layout     # draw build/gds/rarray.gds
+    make check-layout  # own check of the array's dummy ring, centroids and input shield (docs/layout_check.md)
     make signoff    # signoff run signoff/trimamp.toml
     make endgain    # study: end gains under resistor mismatch, 400 samples (docs/endgain.md)
     signoff lock    # compare the locked specification files with the project's copies

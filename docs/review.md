@@ -12,12 +12,12 @@ on and their date.
 |---|---|---|
 | R1. b5 / 8 cannot fail DNL with a switch well below R_U | open | The switch sizing (pending row hoytrim:ladder:switches), the dc bench (hoytrim:bench:dc) and the fault b5_switch_narrow (hoytrim:fault:b5_switch_narrow) will show it. Nothing of it is built. |
 | R2. The sign multiplexer at the select buses moves gain and DNL | in part | The array's k chains start at their own ports `ka` and `kb`, where the multiplexer will feed them, in series with (k + 1) R_U: `tests/test_netlist.py::test_rarray_netlist_of_the_provisional_record` (the k chain of side a runs from `ka` to `a_n5`). The multiplexer itself is open: hoytrim:ladder:switches. |
-| R3. centroid_split_lsb may be out of reach of a credible gradient | open | The mc bench with its gradient (hoytrim:bench:mc) and the own layout check (hoytrim:proof:layout_check) will show it. |
+| R3. centroid_split_lsb may be out of reach of a credible gradient | in part | The own centroid check `make check-layout` (`hoytrim/checks/layout.py`, docs/layout_check.md) catches the same patch: the entry centroid_split_check (patch `tests/faults/centroid_split.patch`) is caught in CI, where the check prints `centroid off` (about 65 um of offset in x against a limit of 0.963 um). The mc bench with its gradient and the entry centroid_split_lsb are open (hoytrim:bench:mc, hoytrim:fault:centroid_split). |
 | R4. Fault rows on the first landing fail CI | fixed | `signoff/pending` holds no trimamp:faults row; the three fault entries written are all caught. CI run (see R10): `faults 3 of 3 items passed`, verdict SIGNOFF OPEN. |
 | R5. Two figures come out negative in normal operation | open | The hf and iq benches (hoytrim:bench:hf, hoytrim:bench:iq) are not built. |
 | R6. The loop bench misses capacitance on the virtual grounds | open | The loop bench and the cell rnet (hoytrim:bench:loop, hoytrim:layout:top) are not built. |
 | R7. Only one of three vias at the MSB node moves the gain | in part | `hoytrim/layout/rarray.py` draws the k chain's entry into `a_n5` and `b_n5` as one via1 on the stub of the chain's last unit. The entry msb_via_open_lvs (patch `tests/faults/msb_via_open.patch`) is caught by lvs in CI. The gain-row entry msb_via_open_gain waits for the dc bench (hoytrim:fault:msb_via_open). |
-| R8. Mirror symmetry alone fails the own centroid check | fixed in the array | `rarray` places every group in quads, point-symmetric about the centre in x and y, side a paired with side b. `tests/test_rarray.py::test_each_group_is_point_symmetric_about_the_centre` reads the GDS back (check `hoytrim/checks/resnet.py`) for two design records and finds every group's centroid at the centre within 1 nm, each unit's point reflection in its own group and side, and side b the mirror image of side a. The own centroid check (hoytrim:proof:layout_check) is open. |
+| R8. Mirror symmetry alone fails the own centroid check | fixed in the array | `rarray` places every group in quads, point-symmetric about the centre in x and y, side a paired with side b. The own centroid check `make check-layout` reads the GDS and finds every group of each side, and ladder a against ladder b, within 0.000 um of the array centre against its limit of a quarter pitch (0.963 um); docs/layout_check.md names the run. `tests/test_layout_check.py` tests the check (an offset just over and just under a quarter pitch, unequal offsets in both orders, a hand calculation of the offsets after two units change places). `tests/test_rarray.py::test_each_group_is_point_symmetric_about_the_centre` holds each unit's point reflection in its own group and side for two design records. |
 | R9. The b5 fault can be undone by its own build | open | The b5 fault is not written. The faults written so far build with `make layout` only, which never re-sizes. |
 | R10. CI time is not budgeted | measured | See the table below. |
 
