@@ -1,0 +1,93 @@
+# Own layout check of the resistor array
+
+`make check-layout` runs `python -m hoytrim.checks.layout --cell rarray
+build/gds/rarray.gds` after drawing the array. It judges what signoff does
+not: the ring of dummy strips, the common centroid of every matched group,
+and the shield of the input routes. Connectivity is proven by signoff's LVS,
+not by this check.
+
+## 1. What the check reads
+
+The check reads the GDS with klayout.db and nothing else. The resistor
+bodies, their ends and the nets of the ends come from `hoytrim/checks/resnet.py`:
+a body is poly under the polyres marker, and the nets are traced from the
+heads through contacts and metal up to met3, named by the port labels.
+
+- A strip is a dummy when its two ends lie on one net or an end lies on
+  `vsub`. Every other strip is active.
+- The matched groups are traced from the labelled nets: for each side, the
+  n chain from `inp` (`inn`) to `vgp` (`vgn`), the f chain on to `fbp`
+  (`fbn`), the k chain from `ka` (`kb`) to the first branch node, and the
+  ladder, which is every unit reached from that node.
+- Strips whose bodies overlap in y form a row. The pitch is the most common
+  spacing of neighbouring strips within a row, and each strip takes the
+  column of its x on that pitch. A strip off the column grid fails the
+  check.
+
+## 2. Rules
+
+The check fails on any of the rules below and prints each place that breaks
+one.
+
+| rule | passes when |
+|---|---|
+| ring | a row of dummies runs under and over the active rows, from the column left of the first active column to the column right of the last, and a column of dummies runs along each side of every active row |
+| neighbours | every active strip has a strip, active or dummy, at one pitch on its left and on its right |
+| centroid | the centroid of each group of each side (ladder, n, f, k) lies within a quarter of the pitch of the array centre in x and in y, and so does ladder a's centroid against ladder b's |
+| groups | every group is traced and no active strip is left over |
+| input shield | no route of `inp` or `inn` leaves the array, so there is nothing to shield yet |
+
+The array centre is the centre of the bounding box of every resistor body,
+the ring's included. The ring is walked from its bottom left corner, along
+the bottom edge, up the right edge, back along the top edge and down the left
+edge; the first open place is named first. A row that is missing altogether
+is named once.
+
+The input shield is not checked yet, because no cell has an input route.
+When a route of `inp` or `inn` runs past the array's outline, the check fails
+and says that the shield check is not built. The pending row
+hoytrim:proof:layout_check holds this part open.
+
+## 3. Output
+
+The check prints the strip count, the pitch, the ring's state, a table of
+each group's offset in um and the worst offset, then `layout check: pass` or
+`layout check: FAIL`. It exits with 1 on a failure, and also on a missing,
+garbled or empty GDS, a layout without an active strip, or a layout whose
+pitch cannot be found.
+
+## 4. Result on the drawn array
+
+Run: `make check-layout` within `.ci/run` on a clean clone of commit bd328d7,
+2026-12-24, for the design record design/ladder.json (n = f = 8, k = 78,
+2.85 x 30 um units).
+
+| figure | value |
+|---|---|
+| strips | 360: 232 active, 128 dummies, 6 rows |
+| pitch | 3.850 um |
+| ring | closed on all four edges |
+| worst centroid offset | 0.000 um, limit 0.963 um |
+| input shield | not checked: no route of inp or inn leaves the array |
+
+The test `tests/test_layout_check.py::test_swapped_units_move_the_centroids_by_hand`
+holds the printed offsets against a hand calculation: one n unit and one f
+unit of side a change places within a row, and each group's centroid moves
+by the columns between them times 3.85 um over 8 units.
+
+## 5. Faults
+
+Two planted faults, each a patch of the array generator under tests/faults/,
+are run by `signoff run` with `make check-layout` as their command.
+
+| fault | patch | the check prints |
+|---|---|---|
+| ring_missing | the generator places no ring of dummy strips | ring open |
+| centroid_split_check | both units of every centroid pair on one side of the centre | centroid off |
+
+Both are caught in CI (`signoff run`, faults 5 of 5 on commit bd328d7). Each
+patch was also applied to a copy of commit bd328d7 and the check run on the
+redrawn array. With ring_missing it names the bottom edge first (no row of
+strips below the active rows) and each side column. With
+centroid_split_check the worst group is side a's f chain, 65.450 um off the
+centre in x against the limit of 0.963 um.
