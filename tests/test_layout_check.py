@@ -45,10 +45,10 @@ def test_closed_ring_passes(tmp_path):
 
 # place of one dummy on each edge (row, col) and the place the check names
 EDGE_DUMMIES = {
-    "bottom": ((-1, 3), "(14.000, -37.500)"),
-    "right":  ((0, 17), "(70.000, 2.500)"),
-    "top":    ((1, -5), "(-18.000, 42.500)"),
-    "left":   ((0, -18), "(-70.000, 2.500)"),
+    "bottom": ((-1, 3), "(14.000, -42.500)"),
+    "right":  ((0, 17), "(70.000, 15.000)"),
+    "top":    ((1, -5), "(-18.000, 72.500)"),
+    "left":   ((0, -18), "(-70.000, 15.000)"),
 }
 
 
@@ -77,12 +77,37 @@ def test_no_ring_fails(tmp_path):
     assert not report.ok
 
 
+def test_ring_row_just_past_the_strip_length_fails(tmp_path):
+    # one active row of 30 um strips: the ring's rows may lie 30 um off it
+    report = run(tmp_path, far=2.505)
+    assert report.ring == ["bottom edge: the row of dummies lies 30.005 um off the active rows, "
+                           "farther than the length of the active strips (30.000 um)"]
+    assert run(tmp_path, far=2.495).ring == []
+
+
+@pytest.mark.parametrize("gap, opened", [(6.005, True), (5.995, False)])
+def test_ring_row_farther_than_the_active_rows_fails(gap, opened):
+    # two active rows of 10 um strips with 6 um between them, a ring row under
+    # them at 6 um and one over them at `gap`
+    lo = [-16.0, 0.0, 16.0, 26.0 + gap]
+    rows = [layout.Row(y=y + 5.0, lo=y, hi=y + 10.0) for y in lo]
+    strips = [layout.Strip(x=4.0 * c, y=rows[r].y, l=10.0, dummy=r in (0, 3) or c in (0, 3), row=r, col=c)
+              for r in range(4) for c in range(4)]
+    found, holes = layout.ring(strips, 4.0, rows)
+    assert holes == []
+    if opened:
+        assert found == ["top edge: the row of dummies lies 6.005 um off the active rows, "
+                         "farther than the active rows lie from each other (6.000 um)"]
+    else:
+        assert found == []
+
+
 def test_hole_inside_the_array_fails(tmp_path):
     report = run(tmp_path, drop=[(0, 8)])
     assert report.ring == []
     assert report.holes == [
-        "active strip at (30.000, 2.500) um has no strip on its right at the pitch of 4.000 um",
-        "active strip at (38.000, 2.500) um has no strip on its left at the pitch of 4.000 um"]
+        "active strip at (30.000, 15.000) um has no strip on its right at the pitch of 4.000 um",
+        "active strip at (38.000, 15.000) um has no strip on its left at the pitch of 4.000 um"]
     assert not report.ok
 
 

@@ -22,6 +22,7 @@ class LayoutCheckError(Exception):
 class Strip:
     x: float
     y: float
+    l: float
     dummy: bool
     row: int = -1
     col: int = -1
@@ -32,7 +33,7 @@ class Report:
     path: str
     cell: str
     strips: list
-    rows: list                    # y of each row of strips, bottom up
+    rows: list                    # Row of each row of strips, bottom up
     pitch: float
     centre: tuple
     ring: list = field(default_factory=list)       # places where the ring is open, in walking order
@@ -64,8 +65,15 @@ def size(offset):
 # ======================================================================
 # Grid of strips
 # ======================================================================
+@dataclass
+class Row:
+    y: float      # mean centre of its strips
+    lo: float     # lowest body edge
+    hi: float     # highest body edge
+
+
 def rows_of(resistors):
-    """Row index of each resistor: bodies whose y spans overlap share a row."""
+    """Row index of each resistor and the rows: bodies whose y spans overlap share a row."""
     spans = sorted((r.y - r.l / 2, r.y + r.l / 2, i) for i, r in enumerate(resistors))
     row_of, rows, top = {}, [], None
     for lo, hi, i in spans:
@@ -75,8 +83,9 @@ def rows_of(resistors):
         top = max(top, hi)
         rows[-1].append(i)
         row_of[i] = len(rows) - 1
-    centres = [sum(resistors[i].y for i in members) / len(members) for members in rows]
-    return row_of, centres
+    return row_of, [Row(y=sum(resistors[i].y for i in members) / len(members),
+                        lo=min(resistors[i].y - resistors[i].l / 2 for i in members),
+                        hi=max(resistors[i].y + resistors[i].l / 2 for i in members)) for members in rows]
 
 
 def pitch_of(resistors, row_of):
@@ -97,14 +106,14 @@ def pitch_of(resistors, row_of):
 
 
 def grid(ext):
-    """Strips of the layout on their rows and columns, the pitch, the row centres."""
+    """Strips of the layout on their rows and columns, the pitch, the rows."""
     if not ext.resistors:
         raise LayoutCheckError(f"{ext.path}: cell {ext.cell} has no resistor")
     if any(r.l is None for r in ext.resistors):
         bad = next(r for r in ext.resistors if r.l is None)
         raise LayoutCheckError(f"{ext.path}: {bad} has no head, so its length is unknown")
     vsub = ext.labels.get("vsub", [None])[0]
-    row_of, centres = rows_of(ext.resistors)
+    row_of, rows = rows_of(ext.resistors)
     pitch = pitch_of(ext.resistors, row_of)
     residues = Counter(round(round((r.x % pitch) / TOL) * TOL, 6) % pitch for r in ext.resistors)
     origin = residues.most_common(1)[0][0]
@@ -114,14 +123,14 @@ def grid(ext):
         if abs(r.x - origin - col * pitch) > TOL:
             raise LayoutCheckError(f"{ext.path}: {r} is off the column grid of pitch {pitch:.3f} um")
         dummy = len(r.nets) == 2 and (r.a == r.b or vsub in r.nets)
-        strips.append(Strip(x=r.x, y=r.y, dummy=dummy, row=row_of[i], col=col))
-    return strips, pitch, centres
+        strips.append(Strip(x=r.x, y=r.y, l=r.l, dummy=dummy, row=row_of[i], col=col))
+    return strips, pitch, rows
 
 
 # ======================================================================
 # Ring and neighbours
 # ======================================================================
-def ring(strips, pitch, centres):
+def ring(strips, pitch, rows):
     """Places where the dummy ring is open, walking round from the bottom left
     corner, and active strips that lack a neighbour at the pitch."""
     at = {}
@@ -146,16 +155,29 @@ def ring(strips, pitch, centres):
     walk += [("left", r, c0 - 1) for r in range(r1, r0 - 1, -1)]
     opened = []
     for edge, r, c in walk:
-        if not 0 <= r < len(centres):
+        if not 0 <= r < len(rows):
             line = f"{edge} edge: no row of strips {'below' if r < 0 else 'above'} the active rows"
             if line not in opened:
                 opened.append(line)
             continue
         s = at.get((r, c))
         if s is None:
-            opened.append(f"{edge} edge, row {r} column {c}, at ({x_of(c):.3f}, {centres[r]:.3f}) um: no strip")
+            opened.append(f"{edge} edge, row {r} column {c}, at ({x_of(c):.3f}, {rows[r].y:.3f}) um: no strip")
         elif not s.dummy:
             opened.append(f"{edge} edge, row {r} column {c}, at ({s.x:.3f}, {s.y:.3f}) um: an active strip")
+
+    # ring rows no farther off than the active rows from each other
+    if r1 > r0:
+        limit = max(rows[r + 1].lo - rows[r].hi for r in range(r0, r1))
+        between = "the active rows lie from each other"
+    else:
+        limit = max(s.l for s in active)
+        between = "the length of the active strips"
+    for edge, gap in (("bottom", rows[r0].lo - rows[r0 - 1].hi if r0 > 0 else None),
+                      ("top", rows[r1 + 1].lo - rows[r1].hi if r1 + 1 < len(rows) else None)):
+        if gap is not None and gap > limit + TOL:
+            opened.append(f"{edge} edge: the row of dummies lies {gap:.3f} um off the active rows, "
+                          f"farther than {between} ({limit:.3f} um)")
 
     holes = []
     for s in sorted(active, key=lambda s: (s.row, s.col)):
@@ -229,13 +251,13 @@ def shield(ext):
 # ======================================================================
 def check(path, cell=None):
     ext = resnet.read(path, cell)
-    strips, pitch, centres = grid(ext)
+    strips, pitch, rows = grid(ext)
     # centre of every body, the ring's included
     xs = [r.x - r.w / 2 for r in ext.resistors] + [r.x + r.w / 2 for r in ext.resistors]
     ys = [r.y - r.l / 2 for r in ext.resistors] + [r.y + r.l / 2 for r in ext.resistors]
     centre = ((min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2)
-    report = Report(path=str(path), cell=ext.cell, strips=strips, rows=centres, pitch=pitch, centre=centre)
-    report.ring, report.holes = ring(strips, pitch, centres)
+    report = Report(path=str(path), cell=ext.cell, strips=strips, rows=rows, pitch=pitch, centre=centre)
+    report.ring, report.holes = ring(strips, pitch, rows)
     groups, report.untraced = traced_groups(ext)
     if groups:
         report.offsets, report.worst = offsets(groups, centre)

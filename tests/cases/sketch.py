@@ -9,9 +9,10 @@ from hoytrim.kit import LAYERS
 
 HW, BODY, HEAD = 0.5, 5.0, 1.0    # strips 1 um wide, 5 um long, heads 1 um
 PITCH          = 4.0
-ROW_Y          = {-1: -40.0, 0: 0.0, 1: 40.0}   # body bottom of each row
-TRACK_Y        = -6.0             # first met2 track, under the active row
-TRACK_PITCH    = 0.6
+NET_BODY       = 30.0             # strips of the network sketch, 30 um long
+ROW_Y          = {-1: -57.5, 0: 0.0, 1: 57.5}   # body bottom of each row of the network
+TRACK_Y        = -5.0             # first met2 track, under the active row
+TRACK_PITCH    = 0.5
 
 
 class Sketch:
@@ -94,11 +95,12 @@ def x_of(half, sign):
     return sign * (half - 0.5) * PITCH
 
 
-def network(shift=None, drop=(), ring=True, route_out=()):
+def network(shift=None, drop=(), ring=True, route_out=(), far=0.0):
     """The sketch of a whole network. shift: group name ('n a', ...) -> dy of
     its strips; drop: places (row, col) left empty, row -1, 0 or 1 and col
     -18..17 (x = (col + 0.5) * PITCH); ring: draw the dummy ring; route_out:
-    nets whose track runs on past the array's right edge."""
+    nets whose track runs on past the array's right edge; far: how much
+    farther down the ring's bottom row lies."""
     shift = shift or {}
     s = Sketch()
     units = {side: side_units(side) for side in ladder.SIDES}
@@ -127,16 +129,16 @@ def network(shift=None, drop=(), ring=True, route_out=()):
     for row, x in dummies:
         if (row, col(x)) in drop:
             continue
-        y0 = ROW_Y[row]
-        s.strip(x, y0=y0)
-        s.box("met1", x - 0.1, y0 - HEAD + 0.1, x + 0.1, y0 + BODY + HEAD - 0.1)
+        y0 = ROW_Y[row] - (far if row == -1 else 0.0)
+        s.strip(x, y0=y0, body=NET_BODY)
+        s.box("met1", x - 0.1, y0 - HEAD + 0.1, x + 0.1, y0 + NET_BODY + HEAD - 0.1)
 
     # active strips, each head to its net's met2 track by met3
     drops = {}
     for (g, a, b), side, x in active:
         if (0, col(x)) in drop:
             continue
-        bottom, top = s.strip(x, y0=ROW_Y[0] + shift.get(f"{g} {side}", 0.0))
+        bottom, top = s.strip(x, y0=ROW_Y[0] + shift.get(f"{g} {side}", 0.0), body=NET_BODY)
         drops.setdefault(a, []).append((x + 0.2, bottom[1]))
         drops.setdefault(b, []).append((x - 0.2, top[1]))
     for i, net in enumerate(sorted(drops)):

@@ -31,7 +31,7 @@ one.
 
 | rule | passes when |
 |---|---|
-| ring | a row of dummies runs under and over the active rows, from the column left of the first active column to the column right of the last, and a column of dummies runs along each side of every active row |
+| ring | a row of dummies runs under and over the active rows, from the column left of the first active column to the column right of the last, and a column of dummies runs along each side of every active row. Each of the two rows lies no farther from the active rows than the active rows lie from each other (body edge to body edge), or, with one active row, than the length of its strips |
 | neighbours | every active strip has a strip, active or dummy, at one pitch on its left and on its right |
 | centroid | the centroid of each group of each side (ladder, n, f, k) lies within a quarter of the pitch of the array centre in x and in y, and so does ladder a's centroid against ladder b's |
 | groups | every group is traced and no active strip is left over |
