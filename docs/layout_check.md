@@ -58,7 +58,7 @@ pitch cannot be found.
 
 ## 4. Result on the drawn array
 
-Run: `make check-layout` within `.ci/run` on a clean clone of commit bd328d7,
+Run: `make check-layout` within `.ci/run` on a clean clone of commit b2eb69e,
 2026-12-24, for the design record design/ladder.json (n = f = 8, k = 78,
 2.85 x 30 um units).
 
@@ -85,9 +85,9 @@ are run by `signoff run` with `make check-layout` as their command.
 | ring_missing | the generator places no ring of dummy strips | ring open |
 | centroid_split_check | both units of every centroid pair on one side of the centre | centroid off |
 
-Both are caught in CI (`signoff run`, faults 5 of 5 on commit bd328d7). Each
-patch was also applied to a copy of commit bd328d7 and the check run on the
-redrawn array. With ring_missing it names the bottom edge first (no row of
+Both are caught in CI (`signoff run`, faults 5 of 5 on commit b2eb69e). Each
+patch was also applied to a clean clone of commit b2eb69e and the check run
+on the redrawn array. With ring_missing it names the bottom edge first (no row of
 strips below the active rows) and each side column. With
 centroid_split_check the worst group is side a's f chain, 65.450 um off the
 centre in x against the limit of 0.963 um.

@@ -13,7 +13,7 @@ on and their date.
 | R1. b5 / 8 cannot fail DNL with a switch well below R_U | open | The switch sizing (pending row hoytrim:ladder:switches), the dc bench (hoytrim:bench:dc) and the fault b5_switch_narrow (hoytrim:fault:b5_switch_narrow) will show it. Nothing of it is built. |
 | R2. The sign multiplexer at the select buses moves gain and DNL | in part | The array's k chains start at their own ports `ka` and `kb`, where the multiplexer will feed them, in series with (k + 1) R_U: `tests/test_netlist.py::test_rarray_netlist_of_the_provisional_record` (the k chain of side a runs from `ka` to `a_n5`). The multiplexer itself is open: hoytrim:ladder:switches. |
 | R3. centroid_split_lsb may be out of reach of a credible gradient | in part | The own centroid check `make check-layout` (`hoytrim/checks/layout.py`, docs/layout_check.md) catches the same patch: the entry centroid_split_check (patch `tests/faults/centroid_split.patch`) is caught in CI, where the check prints `centroid off` (65.450 um of offset in x against a limit of 0.963 um, docs/layout_check.md). The mc bench with its gradient and the entry centroid_split_lsb are open (hoytrim:bench:mc, hoytrim:fault:centroid_split). |
-| R4. Fault rows on the first landing fail CI | fixed | `signoff/pending` holds no trimamp:faults row; the five fault entries written are all caught. CI run on commit bd328d7 (see R10): `faults 5 of 5 items passed`, verdict SIGNOFF OPEN. |
+| R4. Fault rows on the first landing fail CI | fixed | `signoff/pending` holds no trimamp:faults row; the five fault entries written are all caught. CI run on commit b2eb69e (see R10): `faults 5 of 5 items passed`, verdict SIGNOFF OPEN. |
 | R5. Two figures come out negative in normal operation | open | The hf and iq benches (hoytrim:bench:hf, hoytrim:bench:iq) are not built. |
 | R6. The loop bench misses capacitance on the virtual grounds | open | The loop bench and the cell rnet (hoytrim:bench:loop, hoytrim:layout:top) are not built. |
 | R7. Only one of three vias at the MSB node moves the gain | in part | `hoytrim/layout/rarray.py` draws the k chain's entry into `a_n5` and `b_n5` as one via1 on the stub of the chain's last unit. The entry msb_via_open_lvs (patch `tests/faults/msb_via_open.patch`) is caught by lvs in CI. The gain-row entry msb_via_open_gain waits for the dc bench (hoytrim:fault:msb_via_open). |
@@ -26,16 +26,16 @@ on and their date.
 `.ci/run` on a clean clone of main, under `taskset -c 0,1`, with an empty
 HOME; the minutes are those that `.ci/run` prints for each stage.
 
-Run on commit bd328d7, 2026-12-24 (machine clock). Counts: 1 cell (rarray:
+Run on commit b2eb69e, 2026-12-24 (machine clock). Counts: 1 cell (rarray:
 232 units, 128 dummies, extracted with wire resistance), 5 faults, no bench.
 
 | stage | counts | minutes |
 |---|---|---|
 | install (venv from PyPI) | 3 packages | 0.1 |
-| tests (make test) | 101 tests; 42 ngspice runs of the end-gain study's tests | 1.2 |
+| tests (make test) | 104 tests; 42 ngspice runs of the end-gain study's tests | 1.4 |
 | build (netlists, layout, layout check) | 1 netlist, 1 GDS, 1 layout check | 0.0 (under 3 s) |
 | signoff run | drc, lvs, pex of 1 cell; 5 faults, each a layout rebuild with drc, lvs or the layout check | 0.2 |
-| whole `.ci/run` | | 1.5 |
+| whole `.ci/run` | | 1.7 |
 
 The earlier run, on commit 3a01a69 (1 cell, 3 faults, 75 tests), took
 2.7 minutes: 2.2 of them in the tests.
