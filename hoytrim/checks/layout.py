@@ -11,7 +11,6 @@ from hoytrim.checks.resnet import ResNetError
 
 TOL         = 0.005   # um: the manufacturing grid
 INPUTS      = ("inp", "inn")
-EDGES       = ("bottom", "right", "top", "left")
 
 
 class LayoutCheckError(Exception):
@@ -42,7 +41,7 @@ class Report:
     worst: tuple = None
     untraced: list = field(default_factory=list)   # problems of tracing the groups
     shield: str = ""
-    shield_ok: bool = True
+    shield_ok: bool = False
 
     @property
     def limit(self):
