@@ -48,8 +48,12 @@ class Report:
         return self.pitch / 4
 
     @property
+    def worst_within(self):
+        return self.worst is not None and size(self.worst) <= self.limit + 1e-9
+
+    @property
     def centroid_ok(self):
-        return not self.untraced and self.worst is not None and size(self.worst) <= self.limit + 1e-9
+        return not self.untraced and self.worst_within
 
     @property
     def ok(self):
@@ -104,14 +108,14 @@ def pitch_of(resistors, row_of):
     return min(s for s, c in spacings.items() if c == most)
 
 
-def grid(ext):
-    """Strips of the layout on their rows and columns, the pitch, the rows."""
+def grid(ext, dummies):
+    """Strips of the layout on their rows and columns, the pitch, the rows;
+    `dummies` holds the resistors that resnet classed as dummies."""
     if not ext.resistors:
         raise LayoutCheckError(f"{ext.path}: cell {ext.cell} has no resistor")
     if any(r.l is None for r in ext.resistors):
         bad = next(r for r in ext.resistors if r.l is None)
         raise LayoutCheckError(f"{ext.path}: {bad} has no head, so its length is unknown")
-    vsub = ext.labels.get("vsub", [None])[0]
     row_of, rows = rows_of(ext.resistors)
     pitch = pitch_of(ext.resistors, row_of)
     residues = Counter(round(round((r.x % pitch) / TOL) * TOL, 6) % pitch for r in ext.resistors)
@@ -121,8 +125,7 @@ def grid(ext):
         col = round((r.x - origin) / pitch)
         if abs(r.x - origin - col * pitch) > TOL:
             raise LayoutCheckError(f"{ext.path}: {r} is off the column grid of pitch {pitch:.3f} um")
-        dummy = len(r.nets) == 2 and (r.a == r.b or vsub in r.nets)
-        strips.append(Strip(x=r.x, y=r.y, l=r.l, dummy=dummy, row=row_of[i], col=col))
+        strips.append(Strip(x=r.x, y=r.y, l=r.l, dummy=r in dummies, row=row_of[i], col=col))
     return strips, pitch, rows
 
 
@@ -211,9 +214,8 @@ def offsets(groups, centre):
     return out, worst
 
 
-def traced_groups(ext):
-    """Matched groups of each side, traced from the labelled nets."""
-    cls = resnet.classify(ext)
+def traced_groups(cls):
+    """Matched groups of each side, traced from the labelled nets by resnet."""
     groups = {}
     for side in ladder.SIDES:
         for g in ladder.GROUPS:
@@ -226,13 +228,15 @@ def traced_groups(ext):
 # ======================================================================
 # Input shield
 # ======================================================================
+def outline(ext):
+    """Bounding box (x0, y0, x1, y1) of every resistor body, the ring's included."""
+    return (min(r.x - r.w / 2 for r in ext.resistors), min(r.y - r.l / 2 for r in ext.resistors),
+            max(r.x + r.w / 2 for r in ext.resistors), max(r.y + r.l / 2 for r in ext.resistors))
+
+
 def shield(ext):
     """(ok, text): the shield check waits for the input routes."""
-    bodies = [(r.x - r.w / 2, r.y - r.l / 2, r.x + r.w / 2, r.y + r.l / 2) for r in ext.resistors]
-    x0 = min(b[0] for b in bodies)
-    y0 = min(b[1] for b in bodies)
-    x1 = max(b[2] for b in bodies)
-    y1 = max(b[3] for b in bodies)
+    x0, y0, x1, y1 = outline(ext)
     leaving = []
     for net in INPUTS:
         for name in ext.labels.get(net, []):
@@ -250,14 +254,13 @@ def shield(ext):
 # ======================================================================
 def check(path, cell=None):
     ext = resnet.read(path, cell)
-    strips, pitch, rows = grid(ext)
-    # centre of every body, the ring's included
-    xs = [r.x - r.w / 2 for r in ext.resistors] + [r.x + r.w / 2 for r in ext.resistors]
-    ys = [r.y - r.l / 2 for r in ext.resistors] + [r.y + r.l / 2 for r in ext.resistors]
-    centre = ((min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2)
+    cls = resnet.classify(ext)
+    strips, pitch, rows = grid(ext, set(cls.dummies))
+    x0, y0, x1, y1 = outline(ext)
+    centre = ((x0 + x1) / 2, (y0 + y1) / 2)
     report = Report(path=str(path), cell=ext.cell, strips=strips, rows=rows, pitch=pitch, centre=centre)
     report.ring, report.holes = ring(strips, pitch, rows)
-    groups, report.untraced = traced_groups(ext)
+    groups, report.untraced = traced_groups(cls)
     if groups:
         report.offsets, report.worst = offsets(groups, centre)
     else:
@@ -286,7 +289,7 @@ def show(report):
     lines += [f"  not traced: {p}" for p in report.untraced]
     if report.worst is not None:
         name, dx, dy = report.worst
-        verdict = "within the limit" if size(report.worst) <= report.limit + 1e-9 else "centroid off"
+        verdict = "within the limit" if report.worst_within else "centroid off"
         lines.append(f"  worst: {name}, {size(report.worst):.3f} um ({dx:.3f}, {dy:.3f}): {verdict}")
     lines.append(f"  input shield: {report.shield}")
     lines.append(f"layout check: {'pass' if report.ok else 'FAIL'}")
