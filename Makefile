@@ -1,5 +1,5 @@
 # hoytrim: the design flow of trimamp.
-#   make          the main job: netlists, layout, layout check and sign-off
+#   make          the main job: tables, netlists, layout, layout check and sign-off
 #   make test     the tests
 # Every target that runs Python makes the virtual environment first.
 
@@ -9,9 +9,10 @@ PY      := $(VENV)/bin/python
 RECORD  := design/ladder.json
 SIGNOFF ?= signoff
 
-.PHONY: all venv netlists layout check-layout signoff test endgain clean
+.PHONY: all venv tables tables-commit gmid-report netlists layout check-layout signoff test \
+        endgain clean
 
-all: check-layout signoff
+all: tables check-layout signoff
 
 venv: $(VENV)/done
 
@@ -19,6 +20,20 @@ $(VENV)/done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# gm/ID tables: rebuilt into build/tables and held against the committed ones
+tables: venv
+	$(PY) -m hoytrim.gmid sweep --out build/tables
+	$(PY) -m hoytrim.gmid compare tables build/tables
+
+# Refreshes the committed tables. Never run in CI.
+tables-commit: venv
+	$(PY) -m hoytrim.gmid sweep --out build/tables
+	$(PY) -m hoytrim.gmid commit build/tables tables
+
+# Plots and figures of docs/gmid.md, not part of the main job
+gmid-report: venv
+	$(PY) -m hoytrim.gmid report --out docs/gmid --run "$$(git rev-parse --short HEAD)"
 
 netlists: venv
 	$(PY) -m hoytrim.netlist --record $(RECORD) --out build/cells

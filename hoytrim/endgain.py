@@ -72,18 +72,14 @@ import argparse
 import csv
 import datetime
 import math
-import os
 import re
-import shutil
 import statistics
-import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from hoytrim import ROOT, ladder, netlist
+from hoytrim import ROOT, ladder, netlist, spice
 from hoytrim.kit import LIMITS, Kit, KitError
 
 TEMPLATE = "benches/endgain_mc.sp.j2"
@@ -249,43 +245,16 @@ def parse(text, source):
     return out
 
 
-def ngspice():
-    exe = shutil.which("ngspice")
-    if not exe:
-        raise EndgainError("ngspice not found on PATH")
-    return exe
-
-
 def run(folder, deck, init=()):
-    """Write the deck into its own folder, run ngspice there on one thread, parse the figures.
-
-    init: further lines for the run's .spiceinit."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in ("deck.sp", "ngspice.log"):
-        (folder / old).unlink(missing_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("\n".join(["* one thread per run", "set num_threads=1",
-                                                  *init]) + "\n")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run([ngspice(), "-b", "deck.sp"], cwd=folder, env=env,
-                              stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if done.returncode != 0:
-        tail = "\n".join(text.splitlines()[-5:])
-        raise EndgainError(f"{folder}: ngspice ended with code {done.returncode}:\n{tail}")
-    return parse(text, folder / "ngspice.log")
+    """One run in its own folder (hoytrim.spice.run), its figures parsed."""
+    try:
+        text = spice.run(folder, deck, init)
+    except spice.SpiceError as err:
+        raise EndgainError(str(err)) from None
+    return parse(text, Path(folder) / "ngspice.log")
 
 
 # ---- the study ----------------------------------------------------------
-
-def nproc():
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
-
 
 def sample_seed(seed, i):
     return SEED_STRIDE * seed + i
@@ -300,7 +269,6 @@ def study(samples, seed, jobs=None, out=RUNS, array=ARRAY, record=ladder.RECORD,
         raise EndgainError(f"samples = {samples}: at most {SEED_STRIDE - 1}")
     if seed < 1:
         raise EndgainError(f"seed = {seed} must be at least 1")
-    jobs = min(jobs or nproc(), nproc())
     kit = kit or Kit()
     rec = ladder.load(record)
     lim = limits()
@@ -326,11 +294,7 @@ def study(samples, seed, jobs=None, out=RUNS, array=ARRAY, record=ladder.RECORD,
                       record_name=record_name, array_about=about)
         return run(folder, deck)
 
-    pool = ThreadPoolExecutor(max_workers=jobs)
-    try:
-        nominal, *results = pool.map(one, tasks)
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
+    nominal, *results = spice.pool_map(one, tasks, jobs)
     tasks = tasks[1:]
 
     with open(out / "endgain.csv", "w", newline="") as fh:

@@ -1,0 +1,24 @@
+* gmid operating points: {{ device }}, section {{ section }}, {{ temp }} C
+* ----------------------------------------------------------------------
+* gmid_op.sp.j2: operating points of single devices
+* ----------------------------------------------------------------------
+{{ lib_line }}
+.temp {{ temp }}
+{% for p in points %}
+* point {{ loop.index }}: L {{ p.l }} um, W {{ p.w }} um, VGS {{ p.vgs }}, VDS {{ p.vds }}, VSB {{ p.vsb }}
+vg{{ loop.index }} g{{ loop.index }} 0 {{ sign * p.vgs }}
+vd{{ loop.index }} d{{ loop.index }} 0 {{ sign * p.vds }}
+vb{{ loop.index }} b{{ loop.index }} 0 {{ -sign * p.vsb }}
+x{{ loop.index }} d{{ loop.index }} g{{ loop.index }} 0 b{{ loop.index }} {{ device }} l={{ p.l }} w={{ p.w }}
+{% endfor %}
+.control
+set numdgt=7
+op
+{%- for p in points %}
+{%- set i = loop.index %}
+{%- for name in saved %}
+print @m.x{{ i }}.m{{ device }}[{{ name }}]
+{%- endfor %}
+{%- endfor %}
+.endc
+.end

@@ -1,0 +1,32 @@
+* gmid sweep: {{ device }}, section {{ section }}, {{ temp }} C
+* ----------------------------------------------------------------------
+* gmid_sweep.sp.j2: DC sweeps of one device for gm/ID tables
+* ----------------------------------------------------------------------
+{{ lib_line }}
+.temp {{ temp }}
+
+* bias: source at 0, {{ "gate, drain negative and bulk positive" if sign < 0 else "gate, drain positive and bulk negative" }}
+vg g 0 0
+vd d 0 0
+vb b 0 0
+
+* one device a length, W {{ width }} um
+{%- for length in lengths %}
+x{{ loop.index }} d g 0 b {{ device }} l={{ length }} w={{ width }}
+{%- endfor %}
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=7
+{%- for line in saves %}
+save {{ line }}
+{%- endfor %}
+{% for point in points %}
+alter vd = {{ point.vd }}
+alter vb = {{ point.vb }}
+dc vg 0 {{ sign * vgs_max }} {{ sign * vgs_step }}
+wrdata {{ point.file }} {{ vectors }}
+{% endfor %}
+.endc
+.end

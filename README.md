@@ -11,7 +11,7 @@ Strle), sections 2.1 to 2.4.
 
 On a fresh machine two commands do all the set-up:
 
-    make          # the main job: netlists, layout, layout check and sign-off
+    make          # the main job: gm/ID tables, netlists, layout, layout check and sign-off
     make test     # the tests
 
 Both create the Python virtual environment (`.venv`, from the pinned
@@ -30,6 +30,7 @@ Both create the Python virtual environment (`.venv`, from the pinned
 
 | part | source | built file |
 |---|---|---|
+| gm/ID tables of nfet_01v8 and pfet_01v8 | `hoytrim/gmid.py`, `templates/benches/gmid_sweep.sp.j2` | `tables/*.tsv` (committed), rebuilt in `build/tables` |
 | design record (provisional) | `design/ladder.json` | |
 | res_xhigh_po unit | `hoytrim/layout/res.py` | a cell of the array |
 | resistor array `rarray` | `hoytrim/layout/rarray.py` | `build/gds/rarray.gds` |
@@ -43,6 +44,10 @@ project's review table.
 
 ## Commands
 
+    make tables     # sweep both devices at every process and temperature into build/tables,
+                    # then hold them against the committed tables/ (docs/gmid.md)
+    make tables-commit  # the same sweep, copied over tables/ (never in CI)
+    make gmid-report    # plots and figures of docs/gmid.md
     make netlists   # render build/cells/*.spice from the design record
     make layout     # draw build/gds/rarray.gds
     make check-layout  # own check of the array's dummy ring, centroids and input shield (docs/layout_check.md)
