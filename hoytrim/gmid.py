@@ -36,6 +36,9 @@ FORMATS = ("%.2f", "%.4e", "%.4g", "%.4g", "%.4f", "%.4f", "%.4g", "%.4g", "%.4g
 # lookup: interpolated as logarithms
 LOG_COLUMNS = ("id_w", "gds_id")
 
+# lookup: shortest length taken between the table's lengths
+L_INTERPOLATED = 0.5     # um
+
 # table comparison: relative difference allowed between committed and rebuilt values
 COMPARE_TOLERANCE = 2e-3
 
@@ -396,7 +399,7 @@ class Table:
             self.interp[name] = RegularGridInterpolator(axes, values, method="pchip",
                                                         bounds_error=True)
 
-    def check_range(self, l, vgs, vds, vsb):
+    def check_range(self, l, vgs, vds, vsb, any_length=False):
         g = self.grid
         for name, x, lo, hi in (("L", l, g.lengths[0], g.lengths[-1]),
                                 ("VGS", vgs, 0.0, g.vgs_max),
@@ -406,34 +409,44 @@ class Table:
                 raise GmidError(f"{self.path.name}: {name} = {x} is outside the table "
                                 f"({lo:g} to {hi:g})")
 
-    def column(self, name, l, vgs, vds, vsb=0.0):
-        """One column at the gate voltages vgs (a sequence), the rest fixed."""
+        # Short channels change too fast with L: between the table's lengths
+        # below 0.5 um the lookup missed ID by up to 42 %, so only theirs are taken.
+        if not any_length and l < L_INTERPOLATED and min(abs(l - x) for x in g.lengths) > 1e-9:
+            raise GmidError(f"{self.path.name}: L = {l:g} um lies between the table's lengths "
+                            f"below {L_INTERPOLATED:g} um; take one of "
+                            + ", ".join(f"{x:g}" for x in g.lengths if x < L_INTERPOLATED))
+
+    def column(self, name, l, vgs, vds, vsb=0.0, any_length=False):
+        """One column at the gate voltages vgs (a sequence), the rest fixed.
+
+        any_length: also between the short lengths (the accuracy study only)."""
         vgs = np.atleast_1d(np.asarray(vgs, dtype=float))
         for v in vgs:
-            self.check_range(l, v, vds, vsb)
+            self.check_range(l, v, vds, vsb, any_length)
         points = np.column_stack([np.full(len(vgs), math.log(l)), vgs,
                                   np.full(len(vgs), vds), np.full(len(vgs), vsb)])
         values = self.interp[name](points)
         return np.exp(values) if name in LOG_COLUMNS else values
 
-    def at(self, l, vgs, vds, vsb=0.0):
+    def at(self, l, vgs, vds, vsb=0.0, any_length=False):
         """Every column at one point, plus gm and gds per um and fT (Hz)."""
-        out = {name: float(self.column(name, l, [vgs], vds, vsb)[0]) for name in COLUMNS}
+        out = {name: float(self.column(name, l, [vgs], vds, vsb, any_length)[0])
+               for name in COLUMNS}
         out["gm_w"] = out["gm_id"] * out["id_w"]
         out["gds_w"] = out["gds_id"] * out["id_w"]
         out["ft"] = out["gm_w"] / (2 * math.pi * out["cgg_w"] * 1e-15)
         return out
 
-    def vgs_for(self, l, vds, vsb=0.0, id_w=None, gm_id=None):
+    def vgs_for(self, l, vds, vsb=0.0, id_w=None, gm_id=None, any_length=False):
         """The VGS at which the device carries id_w (A/um) or reaches gm_id (1/V)."""
         if (id_w is None) == (gm_id is None):
             raise GmidError("vgs_for: give exactly one of id_w and gm_id")
         name, target = ("id_w", id_w) if id_w is not None else ("gm_id", gm_id)
         if not (isinstance(target, (int, float)) and math.isfinite(target) and target > 0):
             raise GmidError(f"vgs_for: {name} = {target!r} must be a positive number")
-        self.check_range(l, 0.0, vds, vsb)
+        self.check_range(l, 0.0, vds, vsb, any_length)
         vgs = np.array(self.grid.vgs)
-        values = self.column(name, l, vgs, vds, vsb)
+        values = self.column(name, l, vgs, vds, vsb, any_length)
 
         # ID rises with VGS everywhere. gm/ID is taken on the falling branch
         # that ends at the top of the sweep. Below its peak gm/ID is flat,
@@ -456,8 +469,10 @@ class Table:
         k = start + int(np.argmax(above))
         if k == start:
             return float(vgs[start])
-        return float(brentq(lambda v: self.column(name, l, [v], vds, vsb)[0] - target,
-                            vgs[k - 1], vgs[k], xtol=1e-7))
+        def miss(v):
+            return self.column(name, l, [v], vds, vsb, any_length)[0] - target
+
+        return float(brentq(miss, vgs[k - 1], vgs[k], xtol=1e-7))
 
 
 @lru_cache(maxsize=None)
@@ -596,34 +611,66 @@ def vgs_report(folder=TABLES):
     return "\n".join(lines)
 
 
-def accuracy(device, process, temp, kit, runs, count=ACCURACY_COUNT, seed=ACCURACY_SEED,
-             folder=TABLES):
-    """Lookup against one ngspice op at `count` random points on the table's lengths.
+def accuracy(device, process, temp, kit, runs, lengths=None, count=ACCURACY_COUNT,
+             seed=ACCURACY_SEED, folder=TABLES):
+    """Lookup against one ngspice op at `count` random points.
 
-    Points below 1 nA/um are left out. Returns {quantity: (p95, max)} of the relative
-    error, for the lookup at the point's VGS and for the lookup at its ID/W."""
+    lengths: None for the table's lengths, or (low, high) for lengths drawn evenly in
+    log L between them. Points below 1 nA/um are left out. Returns the count kept and
+    {quantity: (p95, max)} of the relative error, for the lookup at the point's VGS
+    and for the lookup at its ID/W."""
     import random
     t = table(device, process, temp, folder=folder)
     rng = random.Random(seed)
     g = t.grid
-    points = [dict(l=rng.choice(g.lengths), w=g.width, vgs=round(rng.uniform(0.3, g.vgs_max - g.vgs_step), 4),
+
+    def length():
+        if lengths is None:
+            return rng.choice(g.lengths)
+        return round(math.exp(rng.uniform(math.log(lengths[0]), math.log(lengths[1]))), 3)
+
+    points = [dict(l=length(), w=g.width,
+                   vgs=round(rng.uniform(0.3, g.vgs_max - g.vgs_step), 4),
                    vds=round(rng.uniform(g.vds[0], g.vds[-1]), 4),
                    vsb=round(rng.uniform(g.vsb[0], g.vsb[-1]), 4)) for _ in range(count)]
-    ops = operating_points(device, process, temp, points, kit,
-                           Path(runs) / f"accuracy_{table_name(device, process, temp)}")
+    where = "grid" if lengths is None else f"{lengths[0]:g}_{lengths[1]:g}"
+    ops = operating_points(device, process, temp, points, kit, Path(runs)
+                           / f"accuracy_{table_name(device, process, temp)}_{where}")
     errors = {}
     for p, o in zip(points, ops):
         if o["id_w"] < 1e-9:
             continue
-        got = t.at(p["l"], p["vgs"], p["vds"], p["vsb"])
-        at_id = t.at(p["l"], t.vgs_for(p["l"], p["vds"], p["vsb"], id_w=o["id_w"]), p["vds"],
-                     p["vsb"])
+        got = t.at(p["l"], p["vgs"], p["vds"], p["vsb"], any_length=True)
+        vgs = t.vgs_for(p["l"], p["vds"], p["vsb"], id_w=o["id_w"], any_length=True)
+        at_id = t.at(p["l"], vgs, p["vds"], p["vsb"], any_length=True)
         for name in ("id_w", "gm_id", "gds_id", "cgg_w", "vth", "vdsat"):
             errors.setdefault(f"{name} at VGS", []).append(abs(got[name] / o[name] - 1))
         for name in ("gm_id", "gds_id", "cgg_w"):
             errors.setdefault(f"{name} at ID/W", []).append(abs(at_id[name] / o[name] - 1))
     kept = len(errors["id_w at VGS"])
     return kept, {k: (float(np.percentile(v, 95)), float(max(v))) for k, v in errors.items()}
+
+
+ACCURACY_LENGTHS = (("table's", None), ("0.15 to 0.5", (0.15, 0.5)), ("0.5 to 4", (0.5, 4.0)))
+ACCURACY_NAMES   = ("id_w at VGS", "gm_id at VGS", "gds_id at VGS", "cgg_w at VGS",
+                    "vth at VGS", "vdsat at VGS", "gm_id at ID/W", "gds_id at ID/W")
+
+
+def accuracy_report(kit, runs, folder=TABLES):
+    """Markdown table of the lookup's error against ngspice op, p95 / max in %."""
+    lines = [f"Lookup against ngspice op, relative error in %, p95 / max, {ACCURACY_COUNT} random "
+             f"points a row (seed {ACCURACY_SEED}), those above 1 nA/um kept:", "",
+             "| device | corner | L (um) | points | " + " | ".join(ACCURACY_NAMES) + " |",
+             "|" + "---|" * (4 + len(ACCURACY_NAMES))]
+    for device in DEVICES:
+        for process, temp in (("tt", 27.0), ("ss", spec_corners()[1][0])):
+            for label, lengths in ACCURACY_LENGTHS:
+                kept, stats = accuracy(device, process, temp, kit, runs, lengths, folder=folder)
+                cells = [f"{100 * stats[n][0]:.1f} / {100 * stats[n][1]:.1f}"
+                         for n in ACCURACY_NAMES]
+                lines.append(f"| {device} | {corner_label(process, temp)} | {label} | {kept} | "
+                             + " | ".join(cells) + " |")
+    return "\n".join(lines)
 
 
 def width_report(kit, runs, widths=REPORT_WIDTHS, folder=TABLES):
@@ -741,14 +788,8 @@ def main(argv=None):
             kit = Kit()
             print()
             print(width_report(kit, args.runs))
-            print("\nLookup against ngspice op (relative error, p95 / max):\n")
-            for device in DEVICES:
-                for process, temp in (("tt", 27.0), ("ss", -40.0)):
-                    kept, stats = accuracy(device, process, temp, kit, args.runs)
-                    print(f"{device} {corner_label(process, temp)}: {kept} of {ACCURACY_COUNT} "
-                          f"points (seed {ACCURACY_SEED})")
-                    for name, (p95, worst) in stats.items():
-                        print(f"  {name:16} {100 * p95:6.2f} % {100 * worst:6.2f} %")
+            print()
+            print(accuracy_report(kit, args.runs))
     except (GmidError, KitError) as err:
         print(f"gmid: {err}", file=sys.stderr)
         return 1

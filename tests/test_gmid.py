@@ -220,7 +220,8 @@ def test_truncated_table_fails(small_table):
 
 
 def test_row_before_the_first_block_fails(small_table):
-    edit_line(small_table, r"^# units", lambda line: line + "\n0.00 1e-9 20 0.1 0.5 0.05 2 1.5 0.25")
+    row = "0.00 1e-9 20 0.1 0.5 0.05 2 1.5 0.25"
+    edit_line(small_table, r"^# units", lambda line: line + "\n" + row)
     with pytest.raises(gmid.GmidError, match="before the first block"):
         gmid.parse_table(small_table)
 
@@ -238,6 +239,18 @@ def test_lookup_outside_the_table_fails():
         t.at(1.0, 0.6, 0.45, 1.3)
     with pytest.raises(gmid.GmidError, match="VGS = nan is outside"):
         t.at(1.0, float("nan"), 0.45)
+
+
+def test_short_lengths_only_from_the_table():
+    t = gmid.table("nfet_01v8", "tt", 27.0)
+    assert t.at(0.18, 0.8, 0.45)["id_w"] > 0
+    assert t.at(0.6, 0.8, 0.45)["id_w"] > 0
+    assert t.at(0.5, 0.8, 0.45)["id_w"] > 0
+    with pytest.raises(gmid.GmidError, match="L = 0.3 um lies between.*0.15, 0.18, 0.25, 0.35"):
+        t.at(0.3, 0.8, 0.45)
+    with pytest.raises(gmid.GmidError, match="L = 0.499 um lies between"):
+        t.vgs_for(0.499, 0.45, id_w=1e-7)
+    assert t.at(0.3, 0.8, 0.45, any_length=True)["id_w"] > 0
 
 
 def test_vgs_for_round_trips():
