@@ -8,7 +8,7 @@ about headroom on a 1.62 V supply.
 
 Figures in sections 3 to 5 come from `make gmid-report` on commit 9817960
 (2026-12-24), with the committed tables of that commit. The CI time and the
-table sizes in section 6 come from `.ci/run` on the same commit.
+table sizes in section 6 come from `.ci/run` on that commit and on 11cd4a4.
 
 ## 1. Tables
 
@@ -238,5 +238,5 @@ The amplifier's inputs sit at vcm = 0.81 V at the lowest supply.
 
 The 18 tables take 20.8 MB, about 1.16 MB each (6.7 MB when compressed
 with gzip). `make tables` from a clean build, rebuild and comparison, took
-0.7 minutes on 2 cores (`.ci/run` under `taskset -c 0,1` on commit 9817960;
-docs/review.md, R10). The tests of `tests/test_gmid.py` make 7 ngspice runs.
+0.8 minutes on 2 cores (`.ci/run` under `taskset -c 0,1` on commits 9817960
+and 11cd4a4; docs/review.md, R10). The tests of `tests/test_gmid.py` make 7 ngspice runs.

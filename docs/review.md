@@ -26,19 +26,25 @@ on and their date.
 `.ci/run` on a clean clone of main, under `taskset -c 0,1`, with an empty
 HOME; the minutes are those that `.ci/run` prints for each stage.
 
-Run on commit b2eb69e, 2026-12-24 (machine clock). Counts: 1 cell (rarray:
-232 units, 128 dummies, extracted with wire resistance), 5 faults, no bench.
+Run on commit 11cd4a4, 2026-12-24 (machine clock). Counts: 18 gm/ID
+tables (one ngspice run each), 1 cell (rarray: 232 units, 128 dummies,
+extracted with wire resistance), 5 faults, no bench.
 
 | stage | counts | minutes |
 |---|---|---|
-| install (venv from PyPI) | 3 packages | 0.1 |
-| tests (make test) | 104 tests; 42 ngspice runs of the end-gain study's tests | 1.4 |
+| install (venv from PyPI) | 6 packages and what they need | 0.4 |
+| tests (make test) | 167 tests (1 of them a listed miss); 42 ngspice runs of the end-gain study's tests, 7 of the gm/ID tests | 2.1 |
+| tables (make tables) | 18 ngspice runs of 11 lengths x 37 VGS x 9 VDS x 5 VSB, and the comparison of 18 tables | 0.8 |
 | build (netlists, layout, layout check) | 1 netlist, 1 GDS, 1 layout check | 0.0 (under 3 s) |
-| signoff run | drc, lvs, pex of 1 cell; 5 faults, each a layout rebuild with drc, lvs or the layout check | 0.2 |
-| whole `.ci/run` | | 1.7 |
+| signoff run | drc, lvs, pex of 1 cell; 5 faults, each a layout rebuild with drc, lvs or the layout check | 0.3 |
+| whole `.ci/run` (sum of the stages) | | 3.6 |
 
-The earlier run, on commit 3a01a69 (1 cell, 3 faults, 75 tests), took
-2.7 minutes: 2.2 of them in the tests.
+The run before, on commit 9817960, gave the same minutes for the tables
+(0.8) and 2.3 for the tests, while the report of docs/gmid.md ran on the
+other cores. The run on commit b2eb69e, before the gm/ID tables (104 tests,
+no tables), took 1.7 minutes, 1.4 of them in the tests. The earlier run, on
+commit 3a01a69 (1 cell, 3 faults, 75 tests), took 2.7 minutes: 2.2 of them
+in the tests.
 
 ## Second review of the plan
 
