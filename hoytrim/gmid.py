@@ -677,7 +677,7 @@ def width_report(kit, runs, widths=REPORT_WIDTHS, folder=TABLES):
     """ID of one instance of width W over W / width times the table's ID, at L 1 um.
 
     Each device sits at the VGS where the table gives REPORT_DENSITY."""
-    processes, temps = spec_corners()
+    temps = spec_corners()[1]
     lines = [f"ID of one instance of width W against W / {GRID.width:g} um times the table's "
              f"ID, L 1 um, VDS {REPORT_VDS:g} V, VSB 0, at the table's VGS for "
              f"{REPORT_DENSITY * 1e6:g} uA/um:", "",

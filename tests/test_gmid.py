@@ -84,6 +84,18 @@ def test_report_vgs_gives_its_current_in_two_fingers_of_the_table_width():
     assert 2 * op["id"] == pytest.approx(1e-6, rel=0.02)
 
 
+def test_pair_tail_node_gives_its_current_in_an_operating_point():
+    # Second simulation of the report's tail node: 10/1 at 1 uA, ss -40 C, gates at
+    # 0.81 V. One 5 um instance with its source at the tail node (VSB = tail,
+    # VGS = 0.81 V - tail) must carry half of 1 uA.
+    tail = gmid.pair_headroom("ss", -40.0, 0.81, 1e-6, 10.0, 1.0)
+    point = dict(l=1.0, w=5.0, vgs=round(0.81 - tail, 5), vds=gmid.REPORT_VDS,
+                 vsb=round(tail, 5))
+    op = gmid.operating_points("nfet_01v8", "ss", -40.0, [point], Kit(), RUNS / "tail")[0]
+    assert 2 * op["id"] == pytest.approx(1e-6, rel=0.02)
+    assert 0.1 < tail < 0.3
+
+
 @pytest.mark.xfail(reason="listed miss: the kit's ID/W is not proportional to W; one 10 um "
                           "instance carries 9 % more than two of 5 um at ss -40 C (docs/gmid.md)")
 def test_report_vgs_gives_its_current_in_one_wide_instance():

@@ -214,6 +214,10 @@ included.
 | nfet_01v8 | 10/4 | 1 uA | 0.154 | 0.194 | 0.247 | 0.141 | 0.181 | 0.234 | 0.168 | 0.207 | 0.260 |
 | nfet_01v8 | 10/4 | 0.1 uA | 0.222 | 0.276 | 0.351 | 0.209 | 0.262 | 0.338 | 0.235 | 0.289 | 0.364 |
 
+The test `test_pair_tail_node_gives_its_current_in_an_operating_point`
+holds the cell of 10/1 at 1 uA, ss, -40 C against an ngspice operating point
+of one 5 um instance at that bias, which must carry 0.5 uA to within 2 %.
+
 ### 5.1 Headroom on 1.62 V
 
 The amplifier's inputs sit at vcm = 0.81 V at the lowest supply.
@@ -239,4 +243,4 @@ The amplifier's inputs sit at vcm = 0.81 V at the lowest supply.
 The 18 tables take 20.8 MB, about 1.16 MB each (6.7 MB when compressed
 with gzip). `make tables` from a clean build, rebuild and comparison, took
 0.8 minutes on 2 cores (`.ci/run` under `taskset -c 0,1` on commits 9817960
-and 11cd4a4; docs/review.md, R10). The tests of `tests/test_gmid.py` make 7 ngspice runs.
+and 11cd4a4; docs/review.md, R10). The tests of `tests/test_gmid.py` make 8 ngspice runs.
