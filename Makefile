@@ -31,9 +31,9 @@ tables-commit: venv
 	$(PY) -m hoytrim.gmid sweep --out build/tables
 	$(PY) -m hoytrim.gmid commit build/tables tables
 
-# Plots and figures of docs/gmid.md, not part of the main job
+# Plots and figures of doc/gmid.md, not part of the main job
 gmid-report: venv
-	$(PY) -m hoytrim.gmid report --out docs/gmid --run "$$(git rev-parse --short HEAD)"
+	$(PY) -m hoytrim.gmid report --out doc/gmid --run "$$(git rev-parse --short HEAD)"
 
 netlists: venv
 	$(PY) -m hoytrim.netlist --record $(RECORD) --out build/cells
@@ -49,7 +49,7 @@ signoff: netlists layout
 	$(SIGNOFF) run signoff/trimamp.toml
 
 # Study, not part of the main job: end gains under resistor mismatch,
-# 400 samples at tt_mm (docs/endgain.md). About 5 minutes on 8 cores.
+# 400 samples at tt_mm (doc/endgain.md). About 5 minutes on 8 cores.
 endgain: netlists
 	$(PY) -m hoytrim.endgain --samples 400 --seed 1
 

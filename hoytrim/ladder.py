@@ -21,7 +21,7 @@ Rules it must keep, besides the LSB sigma target:
   - 3 sigma of each end gain under unit mismatch lies inside the
     specification's limits (gain_low, gain_high). The provisional units miss
     it: 28 % of parts fall outside at the 1.1 code (second review of the
-    plan, case 1; docs/endgain.md). The n and f chains then need about
+    plan, case 1; doc/endgain.md). The n and f chains then need about
     5,400 um2 each with a centred nominal, for example as series-parallel
     groups of the same unit, which keep every ratio to the k chains.
 """

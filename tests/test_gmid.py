@@ -97,7 +97,7 @@ def test_pair_tail_node_gives_its_current_in_an_operating_point():
 
 
 @pytest.mark.xfail(reason="listed miss: the kit's ID/W is not proportional to W; one 10 um "
-                          "instance carries 9 % more than two of 5 um at ss -40 C (docs/gmid.md)")
+                          "instance carries 9 % more than two of 5 um at ss -40 C (doc/gmid.md)")
 def test_report_vgs_gives_its_current_in_one_wide_instance():
     point = dict(l=1.0, w=10.0, vgs=report_row_vgs(), vds=gmid.REPORT_VDS, vsb=0.0)
     op = gmid.operating_points("nfet_01v8", "ss", -40.0, [point], Kit(), RUNS / "wide")[0]

@@ -39,19 +39,19 @@ Both create the Python virtual environment (`.venv`, from the pinned
 | sign-off configuration | `signoff/trimamp.toml` | `build/signoff/trimamp/report.json` |
 
 What the specification asks for and is not built or met yet is listed, with
-its reason, in `signoff/pending`; CI prints it. `docs/review.md` holds the
+its reason, in `signoff/pending`; CI prints it. `doc/design_review.rst` holds the
 project's review table.
 
 ## Commands
 
     make tables     # sweep both devices at every process and temperature into build/tables,
-                    # then hold them against the committed tables/ (docs/gmid.md)
+                    # then hold them against the committed tables/ (doc/gmid.md)
     make tables-commit  # the same sweep, copied over tables/ (never in CI)
-    make gmid-report    # plots and figures of docs/gmid.md
+    make gmid-report    # plots and figures of doc/gmid.md
     make netlists   # render build/cells/*.spice from the design record
     make layout     # draw build/gds/rarray.gds
-    make check-layout  # own check of the array's dummy ring, centroids and input shield (docs/layout_check.md)
+    make check-layout  # own check of the array's dummy ring, centroids and input shield (doc/layout_check.md)
     make signoff    # signoff run signoff/trimamp.toml
-    make endgain    # study: end gains under resistor mismatch, 400 samples (docs/endgain.md)
+    make endgain    # study: end gains under resistor mismatch, 400 samples (doc/endgain.md)
     signoff lock    # compare the locked specification files with the project's copies
     .ci/run         # what CI runs

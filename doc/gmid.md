@@ -243,4 +243,4 @@ The amplifier's inputs sit at vcm = 0.81 V at the lowest supply.
 The 18 tables take 20.8 MB, about 1.16 MB each (6.7 MB when compressed
 with gzip). `make tables` from a clean build, rebuild and comparison, took
 0.8 minutes on 2 cores (`.ci/run` under `taskset -c 0,1` on commits 9817960
-and 11cd4a4; docs/review.md, R10). The tests of `tests/test_gmid.py` make 8 ngspice runs.
+and 11cd4a4; doc/design_review.rst, R10). The tests of `tests/test_gmid.py` make 8 ngspice runs.
