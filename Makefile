@@ -1,7 +1,6 @@
-# hoytrim: the design flow of trimamp.
-#   make          the main job: tables, netlists, layout, layout check and sign-off
-#   make test     the tests
-# Every target that runs Python makes the virtual environment first.
+# ----------------------------------------------------------------------
+# Makefile: design flow of trimamp
+# ----------------------------------------------------------------------
 
 PYTHON  ?= python3
 VENV    := .venv
@@ -9,11 +8,13 @@ PY      := $(VENV)/bin/python
 RECORD  := design/ladder.json
 SIGNOFF ?= signoff
 
-.PHONY: all venv tables tables-commit gmid-report netlists layout check-layout signoff test \
-        endgain clean
+.PHONY: all venv tables tables-commit gmid-report netlists netlists-commit layout check-layout \
+        signoff test endgain clean
 
+# main job
 all: tables check-layout signoff
 
+# virtual environment
 venv: $(VENV)/done
 
 $(VENV)/done: requirements.txt
@@ -21,7 +22,7 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# gm/ID tables: rebuilt into build/tables and held against the committed ones
+# gm/ID tables, held against the committed ones
 tables: venv
 	$(PY) -m hoytrim.gmid sweep --out build/tables
 	$(PY) -m hoytrim.gmid compare tables build/tables
@@ -31,30 +32,39 @@ tables-commit: venv
 	$(PY) -m hoytrim.gmid sweep --out build/tables
 	$(PY) -m hoytrim.gmid commit build/tables tables
 
-# Plots and figures of doc/gmid.md, not part of the main job
+# plots and figures of doc/gmid.md
 gmid-report: venv
 	$(PY) -m hoytrim.gmid report --out doc/gmid --run "$$(git rev-parse --short HEAD)"
 
+# cell netlists from the design record
 netlists: venv
 	$(PY) -m hoytrim.netlist --record $(RECORD) --out build/cells
 
+# Refreshes the committed netlists. Never run in CI: signoff compares them.
+netlists-commit: netlists
+	mkdir -p netlists
+	cp build/cells/*.spice netlists/
+
+# layout of the array
 layout: venv
 	$(PY) -m hoytrim.layout.rarray --record $(RECORD) --out build/gds/rarray.gds
 
-# Own layout check of every array: dummy ring, centroids, input shield
+# own layout check of the array
 check-layout: layout
 	$(PY) -m hoytrim.checks.layout --cell rarray build/gds/rarray.gds
 
+# sign-off of everything built
 signoff: netlists layout
 	$(SIGNOFF) run signoff/trimamp.toml
 
-# Study, not part of the main job: end gains under resistor mismatch,
-# 400 samples at tt_mm (doc/endgain.md). About 5 minutes on 8 cores.
+# end-gain study, 400 samples at tt_mm
 endgain: netlists
 	$(PY) -m hoytrim.endgain --samples 400 --seed 1
 
+# tests
 test: venv
 	$(PY) -m pytest -q tests
 
+# built files
 clean:
 	rm -rf build

@@ -1,73 +1,6 @@
-"""End gains of trimamp under resistor mismatch: a Monte Carlo study.
-
-What it runs
-  The bench templates/benches/endgain_mc.sp.j2 holds the resistor array
-  (build/cells/rarray.spice) with ideal parts around it: an ideal fully
-  differential amplifier, ideal switches, vcm = 0.9 V, inputs +-25 mV about
-  vcm. One ngspice run gives both end gains of one part: the first op runs
-  the 1.1 code (b6 = 0, magnitude 63), `alter` turns the sign multiplexer
-  over, the second op runs the 0.9 code (b6 = 1, magnitude 63).
-  Gain = (V(outp) - V(outn)) / (V(inp) - V(inn)).
-  The nominal run uses the kit's section tt. Each sample uses section tt_mm,
-  where every unit draws its own mismatch (AGAUSS per instance), in its own
-  folder build/runs/endgain/sNNN, with its own seed, one thread per run and
-  a pool of at most nproc runs.
-
-Seeds
-  Sample i (1..N) of a study with seed S runs with `.option seed=10000 S + i`
-  in its deck. That option fixes the kit's AGAUSS draws: the same seed gives
-  the same part, another seed another part. `set rndseed=N` in a .spiceinit
-  does not: with ngspice 45 two runs with the same rndseed draw different
-  parts (tests/test_endgain.py checks both).
-
-Hand estimate of the spread
-  Unit: the kit's model (res_xhigh_po) gives the body of each unit a relative
-  error of sigma_u = A / sqrt(W L), A = 4.64 % um (sw_mm_..._res_xhigh_po in
-  the kit's models_global.spice). W = 2.85 um, L = 30 um: sigma_u = 0.502 %.
-  The two heads carry their own term, 6.3 % / sqrt(W) of about 45 ohm each,
-  against 21.4 kohm of body: 0.011 % of a unit, left out here.
-
-  Chain: a chain of m equal units in series has a relative error e of sigma
-  sigma_u / sqrt(m). Write e_n, e_f, e_k for the n, f and k chains of a side.
-
-  One side: its output carries the n-chain path and the ladder path,
-    G_side = R_f / R_n + s R_f c / (R_k + R_lad),  c = (D + 1/2) / 64.
-  Nominal: f/n + s T with T = f (D + 1/2) / (64 (k + 1)).
-  To first order,
-    dG_side = (f/n + s T) e_f - (f/n) e_n - s T (k / (k + 1)) e_k + (ladder)
-            = G e_f - (f/n) e_n - s T (k / (k + 1)) e_k + (ladder).
-  So the f error scales with the code's own gain G, the n error with f/n
-  alone. At the 1.1 code (G = 1.10047) the f error weighs 1.10 and the n
-  error 1.00; at the 0.9 code (G = 0.89953) the f error weighs 0.90 and the
-  n error still 1.00. The 1.1 code therefore spreads more.
-
-  Both sides: the differential gain is the mean of the two sides' gains,
-  each side with its own chains, so the variance halves:
-    sigma_G = sigma_u sqrt( (G^2 / f + (f/n)^2 / n) / 2 )
-  n = f = 8, sigma_u = 0.502 %:
-    gain_high: 0.502 % x sqrt((1.2110/8 + 1/8) / 2) = 0.502 % x 0.3717 = 0.00187
-    gain_low:  0.502 % x sqrt((0.8092/8 + 1/8) / 2) = 0.502 % x 0.3363 = 0.00169
-  The k chain adds T sigma_u / sqrt(k) / sqrt(2) = 0.1005 x 0.0568 % / 1.41
-  = 0.00004, and the ladder at magnitude 63 moves only the termination's
-  1/128 share and 1/(k + 1) of the input resistance: a few 1e-6. Both are
-  left out of the hand estimate (the k term changes it by 0.02 %).
-  The gain is a ratio, so its mean moves only by about the square of a
-  chain's sigma, (0.18 %)^2 = 3e-6.
-  One part's two end gains share e_n and e_f, so they move together: the
-  share of parts outside either limit is less than the sum of the two.
-  The case of the second review takes sigma(f/n) averaged over both sides,
-  sigma_u / sqrt(8) = 0.18 %, times G: 0.0019 at the 1.1 code, close to the
-  0.00187 above.
-
-Mode nf
-  --only-nf gives every unit of the k chains and the ladders mult=1e6. In the
-  kit's model mult enters only the mismatch terms (as 1/sqrt(mult)); the
-  unit's resistance does not change. Those units then draw 1000 times less
-  mismatch and the n and f chains carry it alone. The array is a copy of
-  build/cells/rarray.spice with that one change, written into the study
-  folder.
-"""
-
+# ----------------------------------------------------------------------
+# endgain.py: end gains of trimamp under resistor mismatch
+# ----------------------------------------------------------------------
 import argparse
 import csv
 import datetime
@@ -83,22 +16,27 @@ from hoytrim import ROOT, ladder, netlist, spice
 from hoytrim.kit import LIMITS, Kit, KitError
 
 TEMPLATE = "benches/endgain_mc.sp.j2"
-ARRAY = ROOT / "build" / "cells" / "rarray.spice"
-RUNS = ROOT / "build" / "runs" / "endgain"
-FIGURES = ("gain_high", "gain_low")
+ARRAY    = ROOT / "build" / "cells" / "rarray.spice"
+RUNS     = ROOT / "build" / "runs" / "endgain"
+FIGURES  = ("gain_high", "gain_low")
 
-VCM = 0.9          # V
-VD = 0.05          # V, differential input: +-25 mV about vcm
-AOL = 1e6          # gain of each ideal amplifier
-RON = 1e-3         # ohm, closed ideal switch
-ROFF = 1e12        # ohm, open ideal switch
+# bench
+VCM       = 0.9                      # V
+VD        = 0.05                     # V, differential input: +-25 mV about vcm
+AOL       = 1e6                      # gain of each ideal amplifier
+RON       = 1e-3                     # ohm, closed ideal switch
+ROFF      = 1e12                     # ohm, open ideal switch
 MAGNITUDE = 2 ** ladder.BITS - 1
-QUIET_MULT = "1e6"  # mult of the units without mismatch in mode nf
-QUIET_GROUPS = ("k", "ladder")
-SEED_STRIDE = 10000  # sample i of study seed S runs with seed SEED_STRIDE * S + i
 
-# The kit's mismatch coefficient of the res_xhigh_po body, in models_global.spice.
-MISMATCH_PARAM = "sw_mm_sky130_fd_pr__res_xhigh_po"
+# Give the k-chain and ladder units mult=1e6 in mode nf. In the kit's model
+# mult scales only the mismatch terms, so their resistance stays and their
+# mismatch falls 1000 times.
+QUIET_MULT   = "1e6"
+QUIET_GROUPS = ("k", "ladder")
+
+# seeds and mismatch
+SEED_STRIDE    = 10000               # sample i of study seed S: seed SEED_STRIDE * S + i
+MISMATCH_PARAM = "sw_mm_sky130_fd_pr__res_xhigh_po"     # body term, models_global.spice
 
 
 class EndgainError(Exception):
@@ -108,21 +46,21 @@ class EndgainError(Exception):
 @dataclass(frozen=True)
 class Limit:
     name: str
-    low: float
+    low:  float
     high: float
 
 
 @dataclass(frozen=True)
 class Row:
-    name: str
-    limit: Limit
-    nominal: float
-    equation: float
-    mean: float
-    sigma: float
+    name:       str
+    limit:      Limit
+    nominal:    float
+    equation:   float
+    mean:       float
+    sigma:      float
     hand_sigma: float
-    outside: int
-    samples: int
+    outside:    int
+    samples:    int
 
     @property
     def share(self):
@@ -135,8 +73,9 @@ class Row:
         return d.cdf(self.limit.low) + 1.0 - d.cdf(self.limit.high)
 
 
-# ---- inputs -------------------------------------------------------------
-
+# ======================================================================
+# Inputs
+# ======================================================================
 def limits(path=LIMITS):
     """The specification's limits of gain_high and gain_low."""
     path = Path(path)
@@ -195,14 +134,15 @@ def unit_sigma(kit, rec):
 
 
 def hand_sigma(rec, sigma_u, sign):
-    """Sigma of the end gain from the n and f chains (module docstring)."""
+    """Sigma of the end gain from the n and f chains."""
     g = ladder.gain(rec, MAGNITUDE, sign)
     ratio = rec.f / rec.n
     return sigma_u * math.sqrt((g * g / rec.f + ratio * ratio / rec.n) / 2.0)
 
 
-# ---- one run ------------------------------------------------------------
-
+# ======================================================================
+# One run
+# ======================================================================
 def switches():
     """The ladder's ideal switches for magnitude MAGNITUDE (0 V sources)."""
     out = []
@@ -254,8 +194,9 @@ def run(folder, deck, init=()):
     return parse(text, Path(folder) / "ngspice.log")
 
 
-# ---- the study ----------------------------------------------------------
-
+# ======================================================================
+# Study
+# ======================================================================
 def sample_seed(seed, i):
     return SEED_STRIDE * seed + i
 
@@ -269,12 +210,16 @@ def study(samples, seed, jobs=None, out=RUNS, array=ARRAY, record=ladder.RECORD,
         raise EndgainError(f"samples = {samples}: at most {SEED_STRIDE - 1}")
     if seed < 1:
         raise EndgainError(f"seed = {seed} must be at least 1")
+
+    # record, limits and array
     kit = kit or Kit()
     rec = ladder.load(record)
     lim = limits()
     text = check_array(array)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
+
+    # array of mode nf
     about = "build/cells/rarray.spice"
     if only_nf:
         array = out / "rarray_nf.spice"
@@ -283,7 +228,7 @@ def study(samples, seed, jobs=None, out=RUNS, array=ARRAY, record=ladder.RECORD,
                  f"mult={QUIET_MULT} (mismatch on the n and f chains only)")
     record_name = str(Path(record).relative_to(ROOT)) if Path(record).is_relative_to(ROOT) else Path(record).name
 
-    # The nominal run (section tt, no seed) shares the pool with the samples.
+    # nominal and samples, one pool
     width = max(3, len(str(samples)))
     tasks = [(out / "nominal", None)]
     tasks += [(out / f"s{i:0{width}d}", sample_seed(seed, i)) for i in range(1, samples + 1)]
@@ -297,6 +242,7 @@ def study(samples, seed, jobs=None, out=RUNS, array=ARRAY, record=ladder.RECORD,
     nominal, *results = spice.pool_map(one, tasks, jobs)
     tasks = tasks[1:]
 
+    # per-sample figures
     with open(out / "endgain.csv", "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["sample", "seed", *FIGURES])

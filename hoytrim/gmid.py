@@ -36,10 +36,10 @@ FORMATS = ("%.2f", "%.4e", "%.4g", "%.4g", "%.4f", "%.4f", "%.4g", "%.4g", "%.4g
 # lookup: interpolated as logarithms
 LOG_COLUMNS = ("id_w", "gds_id")
 
-# lookup: shortest length taken between the table's lengths
+# lookup: shortest interpolated length
 L_INTERPOLATED = 0.5     # um
 
-# table comparison: relative difference allowed between committed and rebuilt values
+# table comparison: relative tolerance
 COMPARE_TOLERANCE = 2e-3
 
 
@@ -160,8 +160,9 @@ def columns(raw, device, width):
     """Stored columns from the saved outputs of one sweep: array [..., column]."""
     get = {p: raw[..., k] for k, p in enumerate(SAVED)}
 
-    # BSIM4 reports id, vth and vdsat of a pfet in the nfet's frame, so the
-    # current is positive for both devices when it flows the usual way.
+    # Take id as BSIM4 reports it for both devices. BSIM4 gives id, vth and
+    # vdsat of a pfet in the nfet's frame, so the current is positive for both
+    # when it flows the usual way.
     current = get["id"]
     if np.any(current <= 0):
         raise GmidError(f"{device}: a drain current is zero or flows the wrong way")
@@ -377,12 +378,12 @@ def parse_table(path):
 # ======================================================================
 # Lookup
 # ======================================================================
-# The lookup is written here on scipy rather than taken from pygmid. From
-# reading pygmid's Lookup class (not running it): it loads only MATLAB .mat
-# files, interpolates ID linearly over VGS, where at 50 mV steps in weak
-# inversion ID changes fourfold between grid points, and answers a request
-# off its grid with a printed warning and NaN or an empty list. Here ID and
-# gds are interpolated as logarithms with PCHIP, and a bad request raises.
+# Interpolate here on scipy, not with pygmid. pygmid's Lookup class (read,
+# not run) loads only MATLAB .mat files, interpolates ID linearly over VGS,
+# where ID changes fourfold between 50 mV steps in weak inversion, and
+# answers a request off its grid with a printed warning and NaN or an empty
+# list. Here ID and gds are interpolated as logarithms with PCHIP, and a bad
+# request raises.
 class Table:
     """One device at one process and temperature, interpolated over log L, VGS, VDS and VSB.
 
@@ -409,8 +410,9 @@ class Table:
                 raise GmidError(f"{self.path.name}: {name} = {x} is outside the table "
                                 f"({lo:g} to {hi:g})")
 
-        # Short channels change too fast with L: between the table's lengths
-        # below 0.5 um the lookup missed ID by up to 42 %, so only theirs are taken.
+        # Refuse a length below 0.5 um that lies between the table's lengths.
+        # Short channels change too fast with L, and there the lookup missed ID
+        # by up to 42 %.
         if not any_length and l < L_INTERPOLATED and min(abs(l - x) for x in g.lengths) > 1e-9:
             raise GmidError(f"{self.path.name}: L = {l:g} um lies between the table's lengths "
                             f"below {L_INTERPOLATED:g} um; take one of "
@@ -448,9 +450,9 @@ class Table:
         vgs = np.array(self.grid.vgs)
         values = self.column(name, l, vgs, vds, vsb, any_length)
 
-        # ID rises with VGS everywhere. gm/ID is taken on the falling branch
-        # that ends at the top of the sweep. Below its peak gm/ID is flat,
-        # for the pfet not even monotonic, and does not fix VGS: size by ID/W there.
+        # Search gm/ID only on its falling branch that ends at the top of the
+        # sweep. Below its peak gm/ID is flat, for the pfet not even monotonic,
+        # and does not fix VGS, so size by ID/W there. ID rises with VGS everywhere.
         if name == "id_w":
             if np.any(np.diff(values) <= 0):
                 raise GmidError(f"{self.path.name}: ID/W does not rise with VGS at L {l:g}")

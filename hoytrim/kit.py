@@ -1,9 +1,6 @@
-"""The process kit: sky130A paths under $PDK_ROOT, devices, layers and corners.
-
-The corners are read from the specification's limits file
-(signoff/trimamp.limits.toml), never typed here.
-"""
-
+# ----------------------------------------------------------------------
+# kit.py: sky130A paths, devices, layers and corners
+# ----------------------------------------------------------------------
 import os
 import tomllib
 from dataclasses import dataclass
@@ -11,35 +8,35 @@ from pathlib import Path
 
 from hoytrim import ROOT
 
-KITS = ("sky130A",)
-LIMITS = ROOT / "signoff" / "trimamp.limits.toml"
+KITS   = ("sky130A",)
+LIMITS = ROOT / "signoff" / "trimamp.limits.toml"     # source of every corner
 
-# res_xhigh_po comes in five drawn widths; each has its own model subcircuit.
+# res_xhigh_po model per width
 XHIGH_PO_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 
-# GDS layer and datatype of each drawn layer that hoytrim draws.
+# GDS layer and datatype
 LAYERS = {
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "polyres": (66, 13),   # poly resistor body marker
-    "licon": (66, 44),
-    "li": (67, 20),
-    "li_label": (67, 5),
-    "mcon": (67, 44),
-    "met1": (68, 20),
+    "tap":        (65, 44),
+    "poly":       (66, 20),
+    "polyres":    (66, 13),   # poly resistor body marker
+    "licon":      (66, 44),
+    "li":         (67, 20),
+    "li_label":   (67, 5),
+    "mcon":       (67, 44),
+    "met1":       (68, 20),
     "met1_label": (68, 5),
-    "met1_pin": (68, 16),
-    "via1": (68, 44),
-    "met2": (69, 20),
+    "met1_pin":   (68, 16),
+    "via1":       (68, 44),
+    "met2":       (69, 20),
     "met2_label": (69, 5),
-    "met2_pin": (69, 16),
-    "via2": (69, 44),
-    "met3": (70, 20),
+    "met2_pin":   (69, 16),
+    "via2":       (69, 44),
+    "met3":       (70, 20),
     "met3_label": (70, 5),
-    "met3_pin": (70, 16),
-    "urpm": (79, 20),      # 2 kOhm/sq poly implant
-    "psdm": (94, 20),
-    "npc": (95, 20),
+    "met3_pin":   (70, 16),
+    "urpm":       (79, 20),   # 2 kOhm/sq poly implant
+    "psdm":       (94, 20),
+    "npc":        (95, 20),
 }
 
 
@@ -47,23 +44,15 @@ class KitError(Exception):
     """A kit, corner or device that hoytrim cannot use."""
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str = "typical"
-    cap: str = "typical"
-
-
+# ======================================================================
+# Kit
+# ======================================================================
 class Kit:
     """One process kit under $PDK_ROOT."""
 
-    nfet = "sky130_fd_pr__nfet_01v8"
-    pfet = "sky130_fd_pr__pfet_01v8"
-    processes = ("tt", "ss", "ff")
-    mismatch_section = "tt_mm"
+    nfet             = "sky130_fd_pr__nfet_01v8"
+    pfet             = "sky130_fd_pr__pfet_01v8"
+    processes        = ("tt", "ss", "ff")
 
     def __init__(self, name="sky130A", pdk_root=None):
         if name not in KITS:
@@ -82,11 +71,10 @@ class Kit:
     def model_section(self, process, mismatch=False):
         if process not in self.processes:
             raise KitError(f"unknown process '{process}': the kit's sections are {', '.join(self.processes)}")
-        if mismatch:
-            if process != "tt":
-                raise KitError("mismatch models exist here only for tt (section tt_mm)")
-            return self.mismatch_section
-        return process
+        section = f"{process}_mm" if mismatch else process
+        if f".lib {section}\n" not in self.models.read_text():
+            raise KitError(f"the model library {self.models} has no section {section}")
+        return section
 
     def lib_line(self, process, mismatch=False):
         return f".lib {self.models} {self.model_section(process, mismatch)}"
@@ -99,6 +87,19 @@ class Kit:
                 return f"sky130_fd_pr__res_xhigh_po_{code}"
         raise KitError(f"res_xhigh_po has no width {w_um} um; the kit's widths are "
                        + ", ".join(f"{w}" for w in XHIGH_PO_WIDTHS))
+
+
+# ======================================================================
+# Corners
+# ======================================================================
+@dataclass(frozen=True)
+class Corner:
+    name:    str
+    process: str
+    vdd:     float
+    temp:    float
+    res:     str = "typical"
+    cap:     str = "typical"
 
 
 def corners(limits=LIMITS):

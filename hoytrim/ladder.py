@@ -1,31 +1,6 @@
-"""The resistor network of trimamp and its design record (design/ladder.json).
-
-Network (architecture section 1, items 1 to 3), for each side s in (a, b):
-  k chain   k units in series from the chain input (ka, kb) to the ladder's
-            MSB node s_n5
-  ladder    a 6-bit R-2R ladder of input resistance R_U: series units
-            s_n5 -> s_n4 -> ... -> s_n0 -> s_nh, a 2R leg (two units) from each
-            node s_n5..s_n0 to its switch end (ls5..ls0), and at s_nh the
-            half-LSB leg (to lsh, always on the select bus) and the 2R
-            termination (to lst, on vcm)
-  n chain   n units from the input (inp, inn) to the virtual ground (vgp, vgn)
-  f chain   f units from the virtual ground to the feedback end (fbp, fbn)
-Side a is driven by inp and its select bus meets vgp; side b mirrors it.
-The substrate terminal of every unit is vsub.
-
-Gain, equation (1) with the half-LSB section, D = b5..b0, s = +1 for b6 = 0:
-  gain = f/n + s (D + 1/2) f / (64 (k + 1))
-
-The ladder solver is not built yet; the record holds the provisional values.
-Rules it must keep, besides the LSB sigma target:
-  - 3 sigma of each end gain under unit mismatch lies inside the
-    specification's limits (gain_low, gain_high). The provisional units miss
-    it: 28 % of parts fall outside at the 1.1 code (second review of the
-    plan, case 1; doc/endgain.md). The n and f chains then need about
-    5,400 um2 each with a centred nominal, for example as series-parallel
-    groups of the same unit, which keep every ratio to the k chains.
-"""
-
+# ----------------------------------------------------------------------
+# ladder.py: resistor network of trimamp and its design record
+# ----------------------------------------------------------------------
 import json
 from dataclasses import dataclass
 from pathlib import Path
@@ -33,36 +8,38 @@ from pathlib import Path
 from hoytrim import ROOT
 from hoytrim.kit import Kit, KitError
 
-RECORD = ROOT / "design" / "ladder.json"
-BITS = 6
-SIDES = ("a", "b")
-GROUPS = ("ladder", "n", "f", "k")
-# Units of one side's ladder: 6 series units and 8 legs of two units.
-LADDER_UNITS = BITS + 2 * (BITS + 2)
+RECORD       = ROOT / "design" / "ladder.json"
+BITS         = 6
+SIDES        = ("a", "b")
+GROUPS       = ("ladder", "n", "f", "k")
+LADDER_UNITS = BITS + 2 * (BITS + 2)     # 6 series units, 8 legs of two
 
 
 class RecordError(Exception):
     """A design record that hoytrim cannot use."""
 
 
+# ======================================================================
+# Design record
+# ======================================================================
 @dataclass(frozen=True)
 class Record:
-    n: int
-    f: int
-    k: int
-    w: float
-    l: float
+    n:           int
+    f:           int
+    k:           int
+    w:           float     # um
+    l:           float     # um
     provisional: bool
-    source: str
+    source:      str
 
 
 @dataclass(frozen=True)
 class Unit:
-    name: str     # a_k1, b_ladder7, ...
-    side: str     # a or b
+    name:  str    # a_k1, b_ladder7, ...
+    side:  str    # a or b
     group: str    # ladder, n, f or k
-    a: str        # first net
-    b: str        # second net
+    a:     str    # first net
+    b:     str    # second net
 
 
 def _count(data, key, path):
@@ -78,6 +55,7 @@ def _count(data, key, path):
 
 def load(path=RECORD):
     """Read and check a design record."""
+    # file and JSON
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"design record not found: {path}")
@@ -87,6 +65,8 @@ def load(path=RECORD):
         raise RecordError(f"design record {path} is not valid JSON: {err}") from err
     if not isinstance(data, dict):
         raise RecordError(f"design record {path} must hold one JSON object")
+
+    # unit of every resistor
     unit = data.get("unit")
     if not isinstance(unit, dict):
         raise RecordError(f"design record {path} lacks the 'unit' object (w_um, l_um)")
@@ -101,11 +81,15 @@ def load(path=RECORD):
         raise RecordError(f"design record {path}: {err}") from err
     if not 0.5 <= l <= 1000:
         raise RecordError(f"design record {path}: unit l_um = {l} is outside 0.5 to 1000 um")
+
     return Record(n=_count(data, "n", path), f=_count(data, "f", path), k=_count(data, "k", path),
                   w=w, l=l, provisional=bool(data.get("provisional", False)),
                   source=str(data.get("source", "")))
 
 
+# ======================================================================
+# Gain
+# ======================================================================
 def gain(rec, magnitude, sign):
     """Nominal gain of equation (1); magnitude D = 0..63, sign +1 (b6 = 0) or -1."""
     if not 0 <= magnitude < 2 ** BITS:
@@ -115,6 +99,9 @@ def gain(rec, magnitude, sign):
     return rec.f / rec.n + sign * (magnitude + 0.5) * rec.f / (2 ** BITS * (rec.k + 1))
 
 
+# ======================================================================
+# Network
+# ======================================================================
 def ports():
     """Ports of the array, in the order of its subcircuit."""
     out = ["inp", "inn", "vgp", "vgn", "fbp", "fbn", "ka", "kb"]
@@ -124,7 +111,8 @@ def ports():
 
 
 def _chain(side, group, count, start, end):
-    # chain nets carry an underscore (a_n_3) so they never meet the ladder nodes (a_n3)
+    # Keep the underscore in chain nets (a_n_3), because without it the
+    # n chain's nets would join the ladder nodes (a_n3).
     nets = [start] + [f"{side}_{group}_{i}" for i in range(1, count)] + [end]
     return [Unit(f"{side}_{group}{i + 1}", side, group, nets[i], nets[i + 1]) for i in range(count)]
 
@@ -134,17 +122,26 @@ def network(rec):
     units = []
     for s in SIDES:
         inp, vg, fb = ("inp", "vgp", "fbp") if s == "a" else ("inn", "vgn", "fbn")
+
+        # k chain
         units += _chain(s, "k", rec.k, f"k{s}", f"{s}_n5")
+
+        # series unit and 2R leg
         lad = []
         for i in range(BITS - 1, -1, -1):
             node = f"{s}_n{i}"
             nxt = f"{s}_n{i - 1}" if i > 0 else f"{s}_nh"
             lad += [(node, nxt), (node, f"{s}_m{i}"), (f"{s}_m{i}", f"l{s}{i}")]
+
+        # half-LSB leg and termination
         lad += [(f"{s}_nh", f"{s}_mh"), (f"{s}_mh", f"l{s}h"),
                 (f"{s}_nh", f"{s}_mt"), (f"{s}_mt", f"l{s}t")]
         units += [Unit(f"{s}_ladder{i + 1}", s, "ladder", a, b) for i, (a, b) in enumerate(lad)]
+
+        # n and f chains
         units += _chain(s, "n", rec.n, inp, vg)
         units += _chain(s, "f", rec.f, vg, fb)
+
     assert sum(u.group == "ladder" for u in units) == 2 * LADDER_UNITS
     return units
 

@@ -1,7 +1,6 @@
-"""Renders the cells' netlists from the design record (jinja2 templates in
-templates/cells). Netlists are never typed: the template loops over the
-network that hoytrim/ladder.py derives from the record."""
-
+# ----------------------------------------------------------------------
+# netlist.py: cell netlists rendered from the design record
+# ----------------------------------------------------------------------
 import sys
 from pathlib import Path
 
@@ -12,14 +11,18 @@ from hoytrim.kit import Kit
 
 TEMPLATES = ROOT / "templates"
 
+# comment line of each group
 ABOUT = {
-    "k": "k chain of side {s}: k{s} to the MSB node {s}_n5",
+    "k":      "k chain of side {s}: k{s} to the MSB node {s}_n5",
     "ladder": "R-2R ladder of side {s}: series units, 2R legs, half-LSB leg and termination",
-    "n": "n chain of side {s}: input to virtual ground",
-    "f": "f chain of side {s}: virtual ground to feedback end",
+    "n":      "n chain of side {s}: input to virtual ground",
+    "f":      "f chain of side {s}: virtual ground to feedback end",
 }
 
 
+# ======================================================================
+# Rendering
+# ======================================================================
 def env():
     return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
@@ -39,6 +42,9 @@ def render_rarray(rec, record_name="design/ladder.json"):
         model=Kit.xhigh_po(rec.w), dummies=dummies)
 
 
+# ======================================================================
+# Command line
+# ======================================================================
 def main(argv=None):
     import argparse
     ap = argparse.ArgumentParser(description="render the cells' netlists from a design record")

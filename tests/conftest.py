@@ -1,6 +1,6 @@
-"""Shared helpers of the tests. Tests run from the project's root with the
-project's virtual environment (`make test`)."""
-
+# ----------------------------------------------------------------------
+# conftest.py: shared test paths and fixtures
+# ----------------------------------------------------------------------
 import json
 from pathlib import Path
 

@@ -1,13 +1,6 @@
-"""End gains under resistor mismatch (hoytrim/endgain.py).
-
-One study of 40 samples (seed 3, with its nominal run) serves the nominal,
-sigma and seed tests; one more kit run repeats a seed. 42 kit runs of about
-5 s each (the kit's library takes most of it): about 2 minutes on 2 cores.
-The runs go to a folder of their own under build/runs/tests, so two test
-sessions in one tree do not share run folders; it is removed when every
-test of this file passed.
-"""
-
+# ----------------------------------------------------------------------
+# test_endgain.py: end gains under resistor mismatch
+# ----------------------------------------------------------------------
 import math
 import shutil
 import tempfile
@@ -22,8 +15,14 @@ SAMPLES = 40
 SEED = 3
 
 
+# ======================================================================
+# Fixtures
+# ======================================================================
+# One study of 40 samples (seed 3) serves the nominal, sigma and seed tests.
 @pytest.fixture(scope="module")
 def runs(request):
+    # Keep the run folder when a test failed, to read its logs. Each session
+    # takes its own folder, so two sessions in one tree never share runs.
     base = ROOT / "build" / "runs" / "tests"
     base.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix="endgain-", dir=base))
@@ -52,7 +51,9 @@ def mc(array, runs):
     return {r.name: r for r in rows}, results, either
 
 
-# ---- hand calculations, no simulator --------------------------------------
+# ======================================================================
+# Hand calculations
+# ======================================================================
 
 # The provisional record, written out here so that these checks stay with
 # their hand numbers when design/ladder.json changes.
@@ -156,7 +157,9 @@ def test_run_that_fails_names_the_code(runs):
         endgain.run(runs / "bad_include", deck)
 
 
-# ---- simulations -----------------------------------------------------------
+# ======================================================================
+# Simulations
+# ======================================================================
 
 def test_nominal_end_gains_follow_equation_1(mc, rec):
     rows, _, _ = mc

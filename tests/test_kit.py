@@ -1,5 +1,6 @@
-"""The kit module: paths under $PDK_ROOT, devices and the corners of the limits file."""
-
+# ----------------------------------------------------------------------
+# test_kit.py: kit paths, devices and corners
+# ----------------------------------------------------------------------
 import pytest
 
 from hoytrim import kit
@@ -30,11 +31,25 @@ def test_model_library_is_the_combined_one():
     assert k.lib_line("tt", mismatch=True).endswith(" tt_mm")
 
 
-def test_unknown_process_and_mismatch_off_tt_fail():
+def test_mismatch_sections_of_every_process():
+    k = Kit()
+    assert [k.model_section(p, mismatch=True) for p in ("tt", "ss", "ff")] == ["tt_mm", "ss_mm", "ff_mm"]
+
+
+def test_unknown_process_fails():
     k = Kit()
     with pytest.raises(KitError, match="unknown process 'sf'"):
         k.model_section("sf")
-    with pytest.raises(KitError, match="only for tt"):
+    with pytest.raises(KitError, match="unknown process 'sf'"):
+        k.model_section("sf", mismatch=True)
+
+
+def test_library_without_the_section_fails(tmp_path):
+    (tmp_path / "sky130A" / "libs.tech" / "combined").mkdir(parents=True)
+    (tmp_path / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice").write_text(".lib tt\n.endl tt\n")
+    k = Kit(pdk_root=str(tmp_path))
+    assert k.model_section("tt") == "tt"
+    with pytest.raises(KitError, match="has no section ss_mm"):
         k.model_section("ss", mismatch=True)
 
 

@@ -1,5 +1,6 @@
-"""The design record, the network it gives and the array's capacity."""
-
+# ----------------------------------------------------------------------
+# test_ladder.py: design record, network and array capacity
+# ----------------------------------------------------------------------
 import pytest
 
 from hoytrim import ladder

@@ -1,5 +1,6 @@
-"""The rendered netlist of rarray follows the design record."""
-
+# ----------------------------------------------------------------------
+# test_netlist.py: rendered rarray netlist against the record
+# ----------------------------------------------------------------------
 import re
 
 from hoytrim import ladder, netlist

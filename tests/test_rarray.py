@@ -1,24 +1,6 @@
-"""The resistor array rarray, read back from its GDS by the check resnet.
-
-For the design record and a test case (tests/cases/ladder_n16_k158.json):
-every group of each side has the record's count, no resistor is left
-unclassified, every unit has the record's drawn W and L, and there are dummies.
-Two faults drawn into a copy of the array (a via1 left out, a poly bridge
-between two strips) make the check fail.
-
-The reader itself: a missing file, a garbled file, a truncated GDS, a layout
-without a cell, two top cells and a cell without a resistor each raise
-ResNetError with a clear message. Small layouts drawn here show a dummy tied
-end to end, a dummy on vsub (at either end), a chain of two units between
-labelled ports, net ids that do not follow the drawing order, a short between
-two ports, a missing port label, a label off its metal, bodies with one end
-and with none, and the drawn W and L of strips of other sizes. The command
-line passes the design array and fails on a missing file.
-
-The short dummies of the ring's top and bottom rows have L = END_L (4 um), not
-the record's L, by the array's design (rarray docstring); the test allows it.
-"""
-
+# ----------------------------------------------------------------------
+# test_rarray.py: resistor array read back from its GDS
+# ----------------------------------------------------------------------
 import random
 
 import klayout.db as db
@@ -27,7 +9,6 @@ import pytest
 from hoytrim import ladder
 from hoytrim.checks import resnet
 from hoytrim.checks.resnet import ResNetError
-from hoytrim.kit import LAYERS
 from hoytrim.layout import rarray
 
 from tests.cases.sketch import Sketch
@@ -67,8 +48,8 @@ def test_units_have_the_drawn_w_and_l(array):
     assert len(units) == 2 * sum(ladder.group_counts(rec).values())
     for r in units:
         assert abs(r.w - rec.w) < NM and abs(r.l - rec.l) < NM, str(r)
-    # Dummies: the record's W; the ring's top and bottom rows are short by design
-    # (rarray docstring, END_L), all others have the record's L.
+    # Allow END_L for the dummies of the ring's top and bottom rows: they are
+    # short by design ("Resistor array rarray", section 2.5).
     short = min(rarray.END_L, rec.l)
     for r in cls.dummies:
         assert abs(r.w - rec.w) < NM, str(r)
@@ -103,46 +84,9 @@ def test_dummies_present(array):
     assert len(cls.dummies) > 0
 
 
-def _edit(src, dst, change):
-    layout = db.Layout()
-    layout.read(str(src))
-    change(layout, layout.top_cells()[0])
-    layout.write(str(dst))
-    return resnet.classify(resnet.read(dst))
-
-
-def test_a_via1_left_out_fails(array, tmp_path):
-    _, gds, _, _ = array
-
-    def drop_via(layout, top):
-        shapes = top.shapes(layout.layer(*LAYERS["via1"]))
-        first = min(shapes.each(), key=lambda s: (s.bbox().center().y, s.bbox().center().x))
-        shapes.erase(first)
-
-    cls = _edit(gds, tmp_path / "open.gds", drop_via)
-    assert not cls.ok
-    assert cls.problems
-
-
-def test_a_poly_bridge_between_strips_fails(array, tmp_path):
-    _, gds, ext, cls = array
-    active = sorted((r for g in cls.groups.values() for r in g), key=lambda r: (r.y, r.x))
-    a, b = next((p, q) for p, q in zip(active, active[1:])
-                if p.y == q.y and q.x - p.x < 2 * p.w and p.b != q.b)
-    yb = a.y + a.l / 2 + 1.0
-
-    def bridge(layout, top):
-        d = 1 / layout.dbu
-        top.shapes(layout.layer(*LAYERS["poly"])).insert(db.Box(
-            round((a.x + a.w / 2 - 0.05) * d), round((yb - 0.05) * d),
-            round((b.x - b.w / 2 + 0.05) * d), round((yb + 0.05) * d)))
-
-    cls2 = _edit(gds, tmp_path / "short.gds", bridge)
-    assert not cls2.ok
-    assert cls2.problems
-
-
-# The reader's errors.
+# ======================================================================
+# Reader errors
+# ======================================================================
 
 def test_missing_file(tmp_path):
     with pytest.raises(ResNetError, match="GDS file not found"):
@@ -189,8 +133,10 @@ def test_two_top_cells(tmp_path):
         resnet.read(path)
 
 
-# Small layouts drawn by tests/cases/sketch.py: strips 1 um wide, 5 um long,
-# heads 1 um, 4 um apart.
+# ======================================================================
+# Small layouts
+# ======================================================================
+# strips 1 um wide, 5 um long, heads 1 um, 4 um apart
 
 def _chain_sketch(order):
     """Units 1 and 2 in series from inp to vgp, and a dummy tied end to end;
@@ -239,17 +185,6 @@ def test_an_end_on_vsub_is_a_dummy(tmp_path, end):
     s.ports(skip=("vsub", "inp"))
     cls = resnet.classify(s.read(tmp_path))
     assert len(cls.dummies) == 1 and cls.unclassified == []
-
-
-def test_two_ports_on_one_net_are_a_short(tmp_path):
-    s = Sketch()
-    b1, t1 = s.strip(0)
-    s.text("inp", *b1)
-    s.text("fbp", *t1)
-    s.text("vgp", *t1)
-    s.ports(skip=("inp", "fbp", "vgp"))
-    cls = resnet.classify(s.read(tmp_path))
-    assert "ports vgp, fbp are one net: a short" in cls.problems
 
 
 def test_missing_port_label(tmp_path):

@@ -1,7 +1,6 @@
-"""The res_xhigh_po unit: Magic's extraction (through `signoff extract`) gives
-the drawn W and L, and the extracted unit's resistance in ngspice at tt, 27 C
-lies within 2 % of a hand calculation."""
-
+# ----------------------------------------------------------------------
+# test_res.py: res_xhigh_po unit, extracted W, L and R
+# ----------------------------------------------------------------------
 import re
 import subprocess
 

@@ -1,1 +1,3 @@
-"""Checks that read hoytrim's outputs back (GDS, netlists) on their own."""
+# ----------------------------------------------------------------------
+# __init__.py: checks that read hoytrim's outputs back
+# ----------------------------------------------------------------------

@@ -1,35 +1,33 @@
-"""Helpers that every layout generator shares: boxes on the 5 nm grid, contact and
-via stacks, labels and the substrate tie ring. Generators compose these; none
-repeats them.
-
-Rules quoted are the sky130 periphery rules (licon, li, ct, m1, via, m2, via2,
-m3, difftap and psd sections of the kit's design rules).
-"""
-
+# ----------------------------------------------------------------------
+# common.py: grid, cuts, vias, labels and substrate tie ring
+# ----------------------------------------------------------------------
 import math
 
 import klayout.db as db
 
 from hoytrim.kit import LAYERS
 
-DBU = 0.001      # um per database unit
-GRID = 0.005     # manufacturing grid, um
+DBU       = 0.001    # um per database unit
+GRID      = 0.005    # manufacturing grid, um
 
-# Contacts and vias: size, spacing, and the enclosures used here (um).
-MCON = 0.17      # ct.1
-MCON_SP = 0.19   # ct.2
-VIA1 = 0.15      # via.1a
-VIA1_SP = 0.17   # via.2
-VIA2 = 0.20      # via2.1a
-VIA2_SP = 0.20   # via2.2
-LICON = 0.17     # licon.1
-LICON_SP = 0.17  # licon.2
-M1_ENC = 0.06    # m1.5 (0.03 all round, 0.06 on two adjacent edges): 0.06 all round here
-V1_ENC = 0.085   # via.5a / m2.5: 0.085 all round here
-V2_ENC_M2 = 0.085  # via2.4 (0.04) and its adjacent-edge rule: 0.085 all round here
-V2_ENC_M3 = 0.085  # via2.5: 0.085 all round here
+# contacts and vias, um
+MCON      = 0.17     # ct.1
+MCON_SP   = 0.19     # ct.2
+VIA1      = 0.15     # via.1a
+VIA1_SP   = 0.17     # via.2
+VIA2      = 0.20     # via2.1a
+VIA2_SP   = 0.20     # via2.2
+LICON     = 0.17     # licon.1
+LICON_SP  = 0.17     # licon.2
+M1_ENC    = 0.06     # m1.5, all round
+V1_ENC    = 0.085    # via.5a and m2.5, all round
+V2_ENC_M2 = 0.085    # via2.4, all round
+V2_ENC_M3 = 0.085    # via2.5, all round
 
 
+# ======================================================================
+# Grid and boxes
+# ======================================================================
 def snap(value):
     """Round a length in um to the 5 nm grid."""
     return round(round(value / GRID) * GRID, 6)
@@ -45,15 +43,17 @@ def layer(layout, name):
 
 
 def box(cell, name, x0, y0, x1, y1):
-    """Draw a rectangle on layer `name`; coordinates in um, snapped to the grid."""
+    """Draw a rectangle on layer `name`, corners in um, snapped to the grid."""
     lo_x, hi_x = sorted((x0, x1))
     lo_y, hi_y = sorted((y0, y1))
     cell.shapes(layer(cell.layout(), name)).insert(db.Box(dbu(lo_x), dbu(lo_y), dbu(hi_x), dbu(hi_y)))
 
 
+# ======================================================================
+# Cuts, vias and labels
+# ======================================================================
 def cut_array(cell, name, x0, y0, x1, y1, size, space):
-    """Fill the box (x0, y0, x1, y1) with as many square cuts as fit, centred.
-    Returns the number of cuts; raises if none fits."""
+    """Fill the box with as many square cuts as fit, centred, and return their count."""
     pitch = size + space
     nx = int(math.floor((x1 - x0 - size) / pitch + 1e-9)) + 1
     ny = int(math.floor((y1 - y0 - size) / pitch + 1e-9)) + 1
@@ -70,7 +70,7 @@ def cut_array(cell, name, x0, y0, x1, y1, size, space):
 
 
 def via1_at(cell, x, y):
-    """One via1 centred at (x, y), with met1 and met2 pads enclosing it."""
+    """One via1 centred at (x, y), with its met1 and met2 pads."""
     h = VIA1 / 2
     e = h + V1_ENC
     box(cell, "via1", x - h, y - h, x + h, y + h)
@@ -79,7 +79,7 @@ def via1_at(cell, x, y):
 
 
 def via2_at(cell, x, y):
-    """One via2 centred at (x, y), with met2 and met3 pads enclosing it."""
+    """One via2 centred at (x, y), with its met2 and met3 pads."""
     h = VIA2 / 2
     box(cell, "via2", x - h, y - h, x + h, y + h)
     e2 = h + V2_ENC_M2
@@ -95,14 +95,15 @@ def label(cell, metal, text, x, y, half=0.07):
     box(cell, f"{metal}_pin", x - half, y - half, x + half, y + half)
 
 
-TAP_W = 0.60     # tap strip width of the substrate tie ring
-TAP_PSDM = 0.125  # psd.5a: psdm enclosure of tap
+# ======================================================================
+# Substrate tie ring
+# ======================================================================
+TAP_W     = 0.60     # tap strip width
+TAP_PSDM  = 0.125    # psd.5a
 
 
 def ptap_ring(cell, x0, y0, x1, y1):
-    """A closed p+ substrate tie ring whose tap strips lie inside the box
-    (x0, y0, x1, y1): tap, psdm, licon, li, mcon and met1 on each side.
-    Returns the box of its met1, for joining and labelling."""
+    """Draw a closed p+ tie ring inside the box and return the box of its met1."""
     w = TAP_W
     sides = [(x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1),
              (x0, y0, x0 + w, y1), (x1 - w, y0, x1, y1)]
@@ -110,13 +111,16 @@ def ptap_ring(cell, x0, y0, x1, y1):
         box(cell, "tap", a, b, c, d)
         box(cell, "li", a, b, c, d)
         box(cell, "met1", a, b, c, d)
+
+    # implant
     p = TAP_PSDM
     box(cell, "psdm", x0 - p, y0 - p, x1 + p, y0 + w + p)
     box(cell, "psdm", x0 - p, y1 - w - p, x1 + p, y1 + p)
     box(cell, "psdm", x0 - p, y0 - p, x0 + w + p, y1 + p)
     box(cell, "psdm", x1 - w - p, y0 - p, x1 + p, y1 + p)
-    # Contacts on the straight parts only, clear of the corners.
-    m = 0.215    # tap enclosure of licon (licon.7: 0.12 in one direction)
+
+    # contacts clear of corners
+    m = 0.215    # centred across the strip, licon.7 asks 0.12
     c = w + 0.1
     for (a, b, cc, d) in [(x0 + c, y0, x1 - c, y0 + w), (x0 + c, y1 - w, x1 - c, y1)]:
         cut_array(cell, "licon", a + m, b + m, cc - m, d - m, LICON, LICON_SP + 0.19)

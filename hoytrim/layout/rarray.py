@@ -1,28 +1,6 @@
-"""Cell `rarray`: every resistor of trimamp in one common-centroid array.
-
-Placement. Strips run along y in R rows and C columns (both even), centred on
-the origin. Each matched group (each ladder, the n, f and k chains) is placed
-in quads: for a quadrant place (u, v), counted from the centre, side a takes
-the slot at (+u, +v) and its point reflection (-u, -v); side b takes the
-mirror images (+u, -v) and (-u, +v). So each group of each side is
-point-symmetric about the array centre in x and in y, and ladder A's units
-pair with B's (design review R8). Quadrant places are filled row by row from
-the centre in serpentine order: both ladders first, then the n, f and k
-chains; places left over hold dummies. One ring of dummy strips (a row above,
-a row below, a column each side) closes round the array, and a p+ substrate
-tie ring (vsub) surrounds it. Every dummy has both ends on vsub.
-
-Routing. Each head's met1 pad faces a channel between rows. A met1 stub runs
-from the pad into the channel to the net's met2 track there (one via1 each);
-the lower row's stubs sit right of the strip centre and the upper row's left
-of it, so stubs never meet. A net with pins in more than one channel is
-joined by a met3 trunk in the gap between two columns (one via2 per channel).
-The k chain enters its ladder's MSB node (s_n5) through exactly one via1, the
-one on its last unit's stub (design review R7).
-
-Ports are labelled on met2 (their tracks) or on met1 (vsub, on the tie ring).
-"""
-
+# ----------------------------------------------------------------------
+# rarray.py: resistor array of both ladders and chains
+# ----------------------------------------------------------------------
 import math
 import sys
 from dataclasses import dataclass, field
@@ -33,28 +11,32 @@ import klayout.db as db
 from hoytrim import ladder
 from hoytrim.layout.common import (TAP_W, VIA1, V1_ENC, box, label, ptap_ring, snap,
                                    via1_at, via2_at)
+# Keep HEAD imported, because the fault patch strips_shorted draws with it.
 from hoytrim.layout.res import HEAD, NPC_ENC, PSDM_ENC, URPM_ENC, draw_unit, unit_geometry
 
-GAP = 1.00            # poly to poly between neighbouring strips (poly.9 asks 0.48)
-TRACK_W = 2 * (VIA1 / 2 + V1_ENC)   # met2 track width: a via1 with its enclosure
-TRACK_SP = 0.28       # met2 track spacing (m2.2 asks 0.14)
-CH_MARGIN = 0.40      # from a head's pad to the nearest track
-TRUNK_W = 0.40        # met3 trunk width (m3.1 asks 0.3)
-TRUNK_SP = 0.40       # met3 spacing along one lane (m3.2 asks 0.3)
-SINGLE_PIN = 0.60     # half length of the track of a net with one pin (a port)
-RING_GAP = 1.50       # from the outermost dummy poly to the tie ring's tap
-END_L = 4.00          # body length of the dummies in the ring's top and bottom rows:
-                      # the strips' ends see only their heads, so a short strip
-                      # gives them the same neighbourhood
-MAX_ROWS_HALF = 4     # the array's capacity: at most 8 rows
-MAX_COLS_HALF = 64    # and 128 columns
-ORDER = ("ladder", "n", "f", "k")
+GAP           = 1.00                       # poly.9 asks 0.48
+TRACK_W       = 2 * (VIA1 / 2 + V1_ENC)    # via1 with its pads
+TRACK_SP      = 0.28                       # m2.2 asks 0.14
+CH_MARGIN     = 0.40                       # head pad to track
+TRUNK_W       = 0.40                       # m3.1 asks 0.3
+SINGLE_PIN    = 0.60                       # half track of one pin
+RING_GAP      = 1.50                       # dummy poly to tap
+MAX_ROWS_HALF = 4                          # 8 rows at most
+MAX_COLS_HALF = 64                         # 128 columns at most
+ORDER         = ("ladder", "n", "f", "k")
+
+# Draw the dummies of the ring's top and bottom rows with a short body, because
+# the ends of the active strips face only the heads of that row.
+END_L         = 4.00
 
 
 class ArrayError(Exception):
     """A design record that the array cannot place."""
 
 
+# ======================================================================
+# Placement
+# ======================================================================
 @dataclass
 class Placed:
     unit: str
@@ -62,8 +44,8 @@ class Placed:
     side: str
     row: int
     col: int
-    top: str = ""     # net on the top head
-    bot: str = ""     # net on the bottom head
+    top: str = ""             # net on the top head
+    bot: str = ""             # net on the bottom head
 
 
 @dataclass
@@ -77,7 +59,7 @@ class Plan:
 
 
 def quads(rec):
-    """Quads of each group; refuses odd counts and counts past the capacity."""
+    """Quads of each group, refusing odd counts and counts past the capacity."""
     counts = ladder.group_counts(rec)
     for g, c in counts.items():
         if c % 2:
@@ -93,8 +75,7 @@ def quads(rec):
 
 
 def _shape(total, px, py):
-    """Rows per half and columns per half: the squarest outline, then the fewest
-    empty places."""
+    """Rows and columns per half, for the squarest outline, then the fewest empty places."""
     best = None
     for r in range(1, MAX_ROWS_HALF + 1):
         h = math.ceil(total / r)
@@ -108,18 +89,19 @@ def _shape(total, px, py):
 
 
 def plan(rec):
-    """Place every unit of the network; orient each to put shared nets in one channel."""
+    """Place every unit of the network and orient it to put shared nets in one channel."""
     geo, _ = unit_geometry(rec.w, rec.l)
     px = snap(geo.w + GAP)
     if px / 4 > geo.pad_x - TRACK_W / 2 or px / 2 - TRACK_W < 0.14:
         raise ArrayError(f"a unit {geo.w} um wide leaves no room for two head stubs a column")
     q = quads(rec)
     total = sum(q.values())
-    r, h = _shape(total, px, geo.length + 8.0)
+    r, h = _shape(total, px, geo.length + 8.0)     # 8 um channel estimate
     R, C = 2 * r, 2 * h
-    # Quadrant places in serpentine order from the centre.
-    # The places left over (e of them) are the outermost of the last row, so
-    # that their dummies join the side column of dummies over dummies only.
+
+    # Fill places from the centre in serpentine order and leave the outermost
+    # places of the last row empty, so that their dummies join the side column
+    # over dummies only.
     e = r * h - total
     places = []
     for u in range(r):
@@ -140,12 +122,13 @@ def plan(rec):
         col = C // 2 + v if right else C // 2 - 1 - v
         return row, col
 
+    # units along each group's path
     net_units = ladder.network(rec)
     placed = {}
-    spot = {}      # net -> slots of the units already placed on it
+    spot = {}                 # net -> slots of its placed units
 
     def reach(units, path):
-        # how far the nets that this group shares with placed groups must run
+        # run length of shared nets
         total = 0
         for unit, (row, col) in zip(units, path):
             for net in (unit.a, unit.b):
@@ -159,15 +142,15 @@ def plan(rec):
             path = [slot(side, 0, u, v) for (u, v) in reversed(groups[g])]
             path += [slot(side, 1, u, v) for (u, v) in groups[g]]
             assert len(path) == len(units)
-            # A chain may run either way along its path: take the way that
-            # brings its shared net (the MSB node, the virtual ground) nearer.
+            # chain direction by reach
             if reach(units, path[::-1]) < reach(units, path):
                 path = path[::-1]
             for unit, (row, col) in zip(units, path):
                 placed[unit.name] = Placed(unit.name, g, side, row, col)
                 for net in (unit.a, unit.b):
                     spot.setdefault(net, []).append((row, col))
-    # Orientation: the nets of a unit in row r sit in channels r (bottom) and r + 1 (top).
+
+    # head orientation
     channel_of = {}
     for g in ("ladder", "k", "n", "f"):
         for x in net_units:
@@ -181,7 +164,7 @@ def plan(rec):
             elif ca == p.row or cb == p.row + 1:
                 p.top, p.bot = b, a
             else:
-                # Neither net placed yet: put the first net on the side nearer the centre.
+                # first net toward the centre
                 p.top, p.bot = (a, b) if p.row < R // 2 else (b, a)
             channel_of.setdefault(p.top, p.row + 1)
             channel_of.setdefault(p.bot, p.row)
@@ -194,6 +177,9 @@ def plan(rec):
     return Plan(rows=R, cols=C, px=px, units=placed, dummies=dummies, groups=groups)
 
 
+# ======================================================================
+# Drawing
+# ======================================================================
 def draw(rec, gds, name="rarray"):
     """Draw cell `name` for the record and write it to the GDS file `gds`."""
     p = plan(rec)
@@ -203,6 +189,7 @@ def draw(rec, gds, name="rarray"):
     unit, geo = draw_unit(layout, rec.w, rec.l)
     R, C, px = p.rows, p.cols, p.px
 
+    # pins and nets of each channel
     pins = {c: [] for c in range(R + 1)}
     for pl in p.units.values():
         for head, net in (("top", pl.top), ("bot", pl.bot)):
@@ -214,10 +201,10 @@ def draw(rec, gds, name="rarray"):
         for _, _, net in pins[c]:
             nets[net] = nets.get(net, 0) + 1
         tracks[c] = nets
-    # Channel height from the busiest channel; all channels alike keep the
-    # strips point-symmetric.
+
     xs = lambda col: (col - (C - 1) / 2) * px
 
+    # track extent of each net
     def intervals(c, trunk_x):
         iv = {}
         for pl, head, net in pins[c]:
@@ -236,7 +223,7 @@ def draw(rec, gds, name="rarray"):
             out[net] = (lo - TRACK_W, hi + TRACK_W)
         return out
 
-    # Nets with pins in several channels get a trunk in a column gap.
+    # trunk lanes in column gaps
     chans_of = {}
     for c in range(R + 1):
         for net in tracks[c]:
@@ -258,7 +245,7 @@ def draw(rec, gds, name="rarray"):
         else:
             raise ArrayError(f"no free lane for the trunk of net {net}")
 
-    # Tracks by the left-edge rule.
+    # tracks by the left-edge rule
     assign, counts = {}, {}
     for c in range(R + 1):
         iv = intervals(c, trunk_x)
@@ -273,9 +260,13 @@ def draw(rec, gds, name="rarray"):
                 t = len(ends) - 1
             assign[(c, net)] = (t, lo, hi)
         counts[c] = len(ends)
+
+    # channel height and row pitch
     ntr = max(counts.values()) if counts else 0
     chan_h = snap(2 * CH_MARGIN + max(ntr, 1) * (TRACK_W + TRACK_SP) - TRACK_SP)
     py = snap(geo.length + chan_h)
+
+    # row positions, short ring rows
     end_unit, end_geo = draw_unit(layout, rec.w, min(END_L, rec.l))
     end_dy = snap(R / 2 * py - py / 2 + geo.length / 2 + chan_h + end_geo.length / 2)
 
@@ -286,7 +277,7 @@ def draw(rec, gds, name="rarray"):
             return end_dy
         return (row - (R - 1) / 2) * py
 
-    # Strips: active units and dummies, placed by reference.
+    # strips by reference
     for pl in p.units.values():
         top.insert(db.CellInstArray(unit.cell_index(), db.Trans(db.Point(round(xs(pl.col) * 1000), round(ys(pl.row) * 1000)))))
     for (row, col) in p.dummies:
@@ -300,9 +291,9 @@ def draw(rec, gds, name="rarray"):
     box(top, "psdm", -hx - PSDM_ENC, -hy - PSDM_ENC, hx + PSDM_ENC, hy + PSDM_ENC)
     box(top, "npc", -hx - NPC_ENC, -hy - NPC_ENC, hx + NPC_ENC, hy + NPC_ENC)
 
-    # Channels: tracks, stubs and vias.
+    # tracks, stubs and vias
     def track_y(c, t):
-        # bottom of channel c: the top of the poly of active row c - 1
+        # channel bottom at poly end
         bottom = ys(c - 1) + geo.length / 2 if c > 0 else ys(0) - geo.length / 2 - chan_h
         return snap(bottom + CH_MARGIN + TRACK_W / 2 + t * (TRACK_W + TRACK_SP))
 
@@ -319,10 +310,10 @@ def draw(rec, gds, name="rarray"):
         for pl, head, net in pins[c]:
             t = assign[(c, net)][0]
             y = track_y(c, t)
-            if head == "top":      # lower row's pad, stub up, right of centre
+            if head == "top":      # stub up, right of centre
                 x = snap(xs(pl.col) + px / 4)
                 y_pad = ys(pl.row) + geo.pad_y1
-            else:                  # upper row's pad, stub down, left of centre
+            else:                  # stub down, left of centre
                 x = snap(xs(pl.col) - px / 4)
                 y_pad = ys(pl.row) - geo.pad_y1
             box(top, "met1", x - TRACK_W / 2, y_pad - (0.1 if head == "top" else -0.1), x + TRACK_W / 2, y)
@@ -337,8 +328,7 @@ def draw(rec, gds, name="rarray"):
         for c in cs:
             via2_at(top, tx, track_y(c, assign[(c, net)][0]))
 
-    # Dummies to vsub: side columns as one met1 bar each, ring rows strapped
-    # and joined to the tie ring, left-over places strapped to the side bar.
+    # dummies to vsub
     ring_lo_y = -hy - RING_GAP - TAP_W
     ring_hi_y = hy + RING_GAP + TAP_W
     ring_lo_x = -hx - RING_GAP - TAP_W
@@ -356,9 +346,11 @@ def draw(rec, gds, name="rarray"):
         x, y = xs(col), ys(row)
         box(top, "met1", x - geo.pad_x, y - geo.pad_y1, x + geo.pad_x, y + geo.pad_y1)
         bar = xs(-1) if col < C // 2 else xs(C)
-        # join at the head that faces away from the centre, over dummies only
+        # join on the outer head
         yj = y + geo.pad_y0 if row >= R // 2 else y - geo.pad_y1
         box(top, "met1", min(x, bar), yj, max(x, bar), yj + (geo.pad_y1 - geo.pad_y0))
+
+    # tie ring and vsub port
     ptap_ring(top, ring_lo_x, ring_lo_y, ring_hi_x, ring_hi_y)
     label(top, "met1", "vsub", snap(ring_lo_x + TAP_W / 2), 0.0)
 
@@ -367,6 +359,9 @@ def draw(rec, gds, name="rarray"):
     return p, {"channel_height": chan_h, "row_pitch": py, "tracks": counts, "trunks": len(trunk_x)}
 
 
+# ======================================================================
+# Command line
+# ======================================================================
 def main(argv=None):
     import argparse
     ap = argparse.ArgumentParser(description="draw the resistor array rarray from a design record")

@@ -1,34 +1,26 @@
-"""The res_xhigh_po unit: hoytrim's own drawing of the kit's 2 kOhm/sq p+ poly
-resistor, parametric in the drawn width W (one of the kit's five) and the body
-length L.
-
-The strip runs along y, its body centred on the origin:
-  poly       W wide, L + 2 HEAD long
-  polyres    (66/13) over the body only: W x L; Magic takes L from it
-  urpm, psdm, npc  over the whole strip, heads included
-  licon      0.19 x 2.0 um slots in each head (licon.1b/c), 0.35 um apart (licon.2b)
-  li, mcon, met1   over each head; the met1 head pad is the terminal
-
-No kit macro or PCell is copied or called.
-"""
-
+# ----------------------------------------------------------------------
+# res.py: res_xhigh_po unit cell
+# ----------------------------------------------------------------------
 import math
 from dataclasses import dataclass
 
 from hoytrim.kit import Kit
 from hoytrim.layout.common import M1_ENC, MCON, MCON_SP, box, cut_array, snap
 
-HEAD = 2.16        # poly beyond the body at each end: licon 2.0 + 0.08 each side
-RES_LICON_W = 0.19  # licon.1b
-RES_LICON_L = 2.00  # licon.1c
-RES_LICON_SP = 0.35  # licon.2b
-POLY_ENC = 0.08    # licon.8a: poly enclosure of licon
-LI_ENC = 0.08      # li.5
-URPM_ENC = 0.20    # rpm.3: implant enclosure of the resistor
-PSDM_ENC = 0.11    # rpm.4
-NPC_ENC = 0.10     # rpm.5 (0.095), on the grid
+HEAD         = 2.16    # poly past each body end
+RES_LICON_W  = 0.19    # licon.1b
+RES_LICON_L  = 2.00    # licon.1c
+RES_LICON_SP = 0.35    # licon.2b
+POLY_ENC     = 0.08    # licon.8a
+LI_ENC       = 0.08    # li.5
+URPM_ENC     = 0.20    # rpm.3
+PSDM_ENC     = 0.11    # rpm.4
+NPC_ENC      = 0.10    # rpm.5 asks 0.095
 
 
+# ======================================================================
+# Unit geometry
+# ======================================================================
 @dataclass(frozen=True)
 class Unit:
     """Geometry of one drawn unit, in um, relative to the body centre."""
@@ -36,10 +28,10 @@ class Unit:
     w: float
     l: float
     length: float       # poly length, heads included
-    pad_x: float        # half width of each head's met1 pad
-    pad_y0: float       # the top pad spans y in [pad_y0, pad_y1]; the bottom one mirrors it
+    pad_x: float        # half width of head pads
+    pad_y0: float       # top pad's y span, bottom mirrored
     pad_y1: float
-    implant: float      # half width of the urpm box (the widest layer)
+    implant: float      # half width of urpm
 
 
 def unit_name(w, l):
@@ -47,7 +39,7 @@ def unit_name(w, l):
 
 
 def unit_geometry(w, l):
-    Kit.xhigh_po(w)      # refuses a width that the kit does not have
+    Kit.xhigh_po(w)      # refuses widths not in the kit
     if l < 0.5:
         raise ValueError(f"res_xhigh_po body length {l} um is under the kit's 0.5 um")
     w = snap(w)
@@ -59,6 +51,9 @@ def unit_geometry(w, l):
                 pad_y0=snap(l / 2), pad_y1=snap(l / 2 + HEAD), implant=snap(w / 2 + URPM_ENC)), n
 
 
+# ======================================================================
+# Unit cell
+# ======================================================================
 def draw_unit(layout, w, l):
     """Return the unit cell of width w and body length l (um), drawing it once."""
     geo, n = unit_geometry(w, l)
@@ -66,6 +61,8 @@ def draw_unit(layout, w, l):
     if cell is not None:
         return cell, geo
     cell = layout.create_cell(geo.name)
+
+    # strip and implants
     hw, hl = geo.w / 2, geo.l / 2
     top = hl + HEAD
     box(cell, "poly", -hw, -top, hw, top)
@@ -73,6 +70,8 @@ def draw_unit(layout, w, l):
     box(cell, "urpm", -hw - URPM_ENC, -top - URPM_ENC, hw + URPM_ENC, top + URPM_ENC)
     box(cell, "psdm", -hw - PSDM_ENC, -top - PSDM_ENC, hw + PSDM_ENC, top + PSDM_ENC)
     box(cell, "npc", -hw - NPC_ENC, -top - NPC_ENC, hw + NPC_ENC, top + NPC_ENC)
+
+    # heads
     span = n * RES_LICON_W + (n - 1) * RES_LICON_SP
     for sign in (1, -1):
         y0 = sign * (hl + POLY_ENC)

@@ -34,13 +34,14 @@ Both create the Python virtual environment (`.venv`, from the pinned
 | design record (provisional) | `design/ladder.json` | |
 | res_xhigh_po unit | `hoytrim/layout/res.py` | a cell of the array |
 | resistor array `rarray` | `hoytrim/layout/rarray.py` | `build/gds/rarray.gds` |
-| its schematic | `templates/cells/rarray.spice.j2`, `hoytrim/netlist.py` | `build/cells/rarray.spice` |
+| its schematic | `templates/cells/rarray.spice.j2`, `hoytrim/netlist.py` | `build/cells/rarray.spice`, committed as `netlists/rarray.spice` |
 | own layout check (dummy ring, centroids) | `hoytrim/checks/layout.py` | its report, printed by `make check-layout` |
 | sign-off configuration | `signoff/trimamp.toml` | `build/signoff/trimamp/report.json` |
 
 What the specification asks for and is not built or met yet is listed, with
 its reason, in `signoff/pending`; CI prints it. `doc/design_review.rst` holds the
-project's review table.
+project's review table; the other documents of `doc/` describe the array,
+the ladder, the gm/ID tables, the end-gain study and the own layout check.
 
 ## Commands
 
@@ -49,9 +50,10 @@ project's review table.
     make tables-commit  # the same sweep, copied over tables/ (never in CI)
     make gmid-report    # plots and figures of doc/gmid.md
     make netlists   # render build/cells/*.spice from the design record
+    make netlists-commit  # the same, copied over netlists/ (never in CI; signoff holds them equal)
     make layout     # draw build/gds/rarray.gds
-    make check-layout  # own check of the array's dummy ring, centroids and input shield (doc/layout_check.md)
+    make check-layout  # own check of the array's dummy ring, centroids and input shield ("Own layout check of the resistor array")
     make signoff    # signoff run signoff/trimamp.toml
-    make endgain    # study: end gains under resistor mismatch, 400 samples (doc/endgain.md)
+    make endgain    # study "End gains under resistor mismatch": 400 samples at tt_mm
     signoff lock    # compare the locked specification files with the project's copies
     .ci/run         # what CI runs

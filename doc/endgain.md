@@ -7,9 +7,82 @@ The limits are the specification's (signoff/trimamp.limits.toml, rows gain_high 
 - gain_high, the 1.1 code (b6 = 0, magnitude 63): 1.098 to 1.102.
 - gain_low, the 0.9 code (b6 = 1, magnitude 63): 0.898 to 0.902.
 
-## What was run
+## 1. Bench
 
-Two studies, on 2026-12-24, with ngspice-45, each 400 samples at seed 1:
+The bench templates/benches/endgain_mc.sp.j2 holds the array build/cells/rarray.spice, an ideal fully differential amplifier (two VCVS of gain -1e6 from the virtual grounds, referred to vcm), ideal switches, vcm = 0.9 V, and inputs +-25 mV about vcm.
+
+- One run gives both end gains of one part.
+  The first op runs the 1.1 code.
+  `alter` then turns the sign multiplexer over (1 mohm closed, 1 Tohm open), and the second op runs the 0.9 code.
+  `alter` does not read the deck again, so the mismatch draws stay.
+- Each end gain is (V(outp) - V(outn)) / (V(inp) - V(inn)).
+- The nominal run uses the kit's section tt, and each sample uses tt_mm.
+  In tt_mm every unit draws its own mismatch (AGAUSS per instance).
+- Each run has its own folder in the study folder (nominal, sNNN) and one thread.
+  The runs share a pool of at most one run per core.
+- The study folder is build/runs/endgain, or build/runs/endgain_nf with `--only-nf` (section 1.2).
+
+### 1.1 Seeds
+
+Sample i (1 to N) of a study with seed S runs with `.option seed` set to 10000 S + i in its deck.
+That option fixes the kit's AGAUSS draws, so the same seed gives the same part and another seed another part.
+`set rndseed` in a .spiceinit does not fix the kit's AGAUSS draws in ngspice-45.
+Two runs with the same rndseed draw different parts.
+tests/test_endgain.py checks both.
+
+### 1.2 Mismatch on the n and f chains only
+
+The option `--only-nf` gives every unit of the k chains and the ladders mult=1e6.
+In the kit's model mult enters only the mismatch terms (as 1/sqrt(mult)), and the unit's resistance does not change.
+Those units then draw 1000 times less mismatch, and the n and f chains carry it alone.
+The array is a copy of build/cells/rarray.spice with that one change, written into the study folder.
+
+## 2. Hand estimate of the spread
+
+The kit's model of res_xhigh_po gives the body of each unit a relative error of sigma_u = A / sqrt(W L), with A = 4.64 % um (sw_mm_sky130_fd_pr__res_xhigh_po in the kit's models_global.spice).
+Per unit: 4.64 % / sqrt(2.85 um x 30 um) = 0.502 %.
+The two heads carry their own term, 6.3 % / sqrt(W) of about 45 ohm each, against 21.4 kohm of body.
+That is 0.011 % of a unit and is left out.
+
+A chain of m equal units in series has a relative error whose sigma is sigma_u / sqrt(m).
+e_n, e_f and e_k are the errors of the n, f and k chains of one side.
+
+The output of one side carries the n-chain path and the ladder path:
+
+    G_side = R_f / R_n + s R_f c / (R_k + R_lad),   c = (D + 1/2) / 64
+
+D and s are those of equation (1) ("Resistor network of trimamp", section 3).
+Its nominal is f/n + s T with T = f (D + 1/2) / (64 (k + 1)).
+To first order,
+
+    dG_side = (f/n + s T) e_f - (f/n) e_n - s T (k / (k + 1)) e_k + (ladder)
+            = G e_f - (f/n) e_n - s T (k / (k + 1)) e_k + (ladder)
+
+The f error enters each end gain with weight G, the n error with weight f/n = 1.
+At the 1.1 code (G = 1.10047) the f error weighs 1.10, and at the 0.9 code (G = 0.89953) it weighs 0.90.
+So the 1.1 code spreads more than the 0.9 code.
+
+The differential gain is the mean of the two sides' gains, each side with its own chains, so the variance halves.
+For the n and f chains only:
+
+    sigma = sigma_u sqrt((G^2 / f + (f/n)^2 / n) / 2)
+
+With n = f = 8 and sigma_u = 0.502 %:
+
+    gain_high: 0.502 % x sqrt((1.2110/8 + 1/8) / 2) = 0.502 % x 0.3717 = 0.00187
+    gain_low:  0.502 % x sqrt((0.8092/8 + 1/8) / 2) = 0.502 % x 0.3363 = 0.00169
+
+The k chain and the ladder are left out of this estimate.
+Section 7 estimates them and compares them with the run "n and f only".
+
+The gain is a ratio, so its mean moves only by about the square of a chain's sigma, (0.18 %)^2 = 3e-6.
+
+The case of the second review takes sigma(f/n) averaged over both sides, sigma_u / sqrt(8) = 0.18 %, times G.
+That gives 0.0019 at the 1.1 code, close to the 0.00187 above.
+
+## 3. What was run
+
+Two studies were run on the bench of section 1, on 2026-12-24, with ngspice-45, each 400 samples at seed 1:
 
 | run | command | started | wall time |
 |---|---|---|---|
@@ -18,19 +91,11 @@ Two studies, on 2026-12-24, with ngspice-45, each 400 samples at seed 1:
 
 - Tree: commit 2e00df5 with the working tree of that day. Its hoytrim/ladder.py names the chain nets a_n_3, not a_n3; that change was not yet committed.
 - Array: build/cells/rarray.spice from design/ladder.json: n = f = 8, k = 78, units res_xhigh_po 2.85 um x 30 um.
-- Bench: templates/benches/endgain_mc.sp.j2.
-  The array, an ideal fully differential amplifier (two VCVS of gain -1e6 from the virtual grounds, referred to vcm), ideal switches, vcm = 0.9 V, inputs +-25 mV about vcm.
-- One run gives both end gains of one part.
-  The first op runs the 1.1 code.
-  `alter` then turns the sign multiplexer over (1 mohm closed, 1 Tohm open), and the second op runs the 0.9 code.
-  `alter` does not read the deck again, so the mismatch draws stay.
-- The nominal run uses the kit's section tt; each sample uses tt_mm.
-- Sample i runs with `.option seed=10000 + i` (seeds 10001 to 10400), in its own folder build/runs/endgain/sNNN, one thread per run, 8 runs at once on 8 cores.
-- `set rndseed` in a .spiceinit does not fix the kit's AGAUSS draws in ngspice-45; `.option seed` does. tests/test_endgain.py checks both.
+- Sample i ran with `.option seed=10000 + i` (seeds 10001 to 10400), 8 runs at once on 8 cores.
 
 Not run: the other corners and temperatures, real switches and amplifier, layout gradients, and any enlarged or series-parallel array.
 
-## Results
+## 4. Results
 
 From the simulation, run "all units":
 
@@ -47,18 +112,13 @@ From the simulation, run "all units":
 - The two end gains of a part move together: they share the n and f chains.
   So 36.2 % of parts fail one limit or both, less than 28.2 % + 24.0 %.
 
-Estimates, from the kit's mismatch term (derivation in the docstring of hoytrim/endgain.py):
+Against the hand estimate of section 2:
 
-- Per unit: 4.64 % / sqrt(2.85 um x 30 um) = 0.502 %.
-- sigma = 0.502 % x sqrt((G^2 / f + (f/n)^2 / n) / 2), n and f chains only.
-- gain_high: 0.00187. The simulation gives 0.00180, 3.3 % lower.
-- gain_low: 0.00169. The simulation gives 0.00164, 2.7 % lower.
-- Share outside for a normal spread about the nominal: 29.9 % at the 1.1 code, 25.5 % at the 0.9 code.
+- gain_high: the simulation gives 0.00180, 3.3 % lower than the estimate.
+- gain_low: the simulation gives 0.00164, 2.7 % lower than the estimate.
+- A normal spread of the estimated sigma about the nominal puts 29.9 % of parts outside at the 1.1 code and 25.5 % at the 0.9 code.
 
-The f error enters each end gain with weight G, the n error with weight f/n = 1.
-So the 1.1 code spreads more than the 0.9 code.
-
-## The case: it holds
+## 5. The case: it holds
 
 | claim | finding | source |
 |---|---|---|
@@ -74,9 +134,9 @@ So the 1.1 code spreads more than the 0.9 code.
 The source of the 38 um2 figure is not in this repository.
 So no row of the specification as written sees the end-gain spread, and a third of the parts fail.
 
-## What puts 3 sigma inside the limits
+## 6. What puts 3 sigma inside the limits
 
-Estimates, from the formula above.
+Estimates, from the formula of section 2.
 The simulation at the present size agrees with it within 4 %.
 
 The condition is 3 sigma of gain_high inside its limits; gain_low spreads less and then passes too.
@@ -114,7 +174,7 @@ A chain then holds 8 p^2 units and its error falls by p.
   A larger unit only in the f chain would make that a ratio of two unit shapes.
   The series-parallel chains avoid it.
 
-## Do the k chain and the ladder add to the spread?
+## 7. Do the k chain and the ladder add to the spread?
 
 No, not measurably.
 
@@ -128,14 +188,15 @@ From the simulation, run "n and f only":
 - Both studies draw the same n and f values for the same seed, so the difference of each sample is the k-chain and ladder part.
 - That part is 3.9e-5, 0.05 % of the variance.
   The estimate of the k chain alone is 0.1005 x 0.502 % / sqrt(78) x 78/79 / sqrt(2) = 4.0e-5.
-- The ladder at magnitude 63 moves only the termination's 1/128 share: a few 1e-6, an estimate.
+  Added in quadrature to the estimate of section 2, it raises that by 0.02 %.
+- The ladder at magnitude 63 moves only the termination's 1/128 share and 1/(k + 1) of the input resistance: a few 1e-6, an estimate.
 - The nominal of the "n and f only" run equals the nominal of the "all units" run to 12 digits.
-  So mult=1e6 on the k-chain and ladder units changes only their mismatch, as the kit's model says.
+  So mult=1e6 on the k-chain and ladder units changes only their mismatch, as the kit's model says (section 1.2).
 
 The difference column was computed from the two runs' build/runs/endgain/endgain.csv and build/runs/endgain_nf/endgain.csv with Python's statistics.stdev over the 400 paired samples.
 
-## Limits of this study
+## 8. Limits of this study
 
-- Mismatch only (section tt_mm). Gradients across the array and the process corners are not in it.
+- Mismatch at tt only (section tt_mm). The kit also has the sections ss_mm and ff_mm, which this study did not run. Gradients across the array and the process corners are not in it.
 - Ideal amplifier and switches. The real switches add their own errors ("hoytrim: design review of the first plan", finding R1).
 - The shares outside are counted over 400 samples; the 3-sigma sizes are estimates, not simulated.

@@ -8,10 +8,12 @@ not by this check.
 
 ## 1. What the check reads
 
-The check reads the GDS with klayout.db and nothing else. The resistor
-bodies, their ends and the nets of the ends come from `hoytrim/checks/resnet.py`:
-a body is poly under the polyres marker, and the nets are traced from the
-heads through contacts and metal up to met3, named by the port labels.
+The check reads the GDS with klayout.db and nothing else. It never reads
+the generator's data or the design record. The resistor bodies, their ends
+and the nets of the ends come from the reader `hoytrim/checks/resnet.py`,
+described in section 1.1. Connectivity is proven by signoff's LVS, not by
+the reader: the reader traces the nets only to find each strip's group and
+place, and it is not tested with planted opens or shorts.
 
 - A strip is a dummy when its two ends lie on one net or an end lies on
   `vsub`. Every other strip is active.
@@ -23,6 +25,40 @@ heads through contacts and metal up to met3, named by the port labels.
   spacing of neighbouring strips within a row, and each strip takes the
   column of its x on that pitch. A strip off the column grid fails the
   check.
+
+### 1.1 The reader
+
+Table 1 lists what the reader takes from each layer. The layer numbers are
+the kit's.
+
+| item | read from |
+|---|---|
+| body | poly (66/20) AND polyres (66/13), merged, so one polygon is one resistor |
+| head | poly NOT polyres |
+| end of a body | the edges that the body shares with a head |
+| drawn W | the mean length of the body's two ends |
+| drawn L | the body's area over W |
+| nets | head, licon, li, mcon, met1, via1, met2, via2, met3, and tap to licon for the substrate tie |
+| net names | text on met1, met2 and met3 (68/5, 69/5, 70/5) names the net under it |
+
+The nets come from klayout.db's LayoutToNetlist, flat, which is the
+extractor that KLayout's own LVS uses. The net of each end is probed on the
+head 2 nm outside the body. A net without a label gets an id `$1`, `$2` and
+so on, in the order of the resistors sorted by body centre (y, then x), so
+the same layout always gives the same ids.
+
+The groups of each side are found by walking the nets, with nets as nodes
+and active resistors as edges. The n and f chains run between their ports
+through nets that touch exactly two resistors. The k chain runs from its
+port to the first net that touches three or more resistors, the MSB node.
+The ladder is every other resistor reached from the MSB node without
+passing through a port. A group that cannot be traced has no count and a
+line among the reader's problems, never a count of zero. A resistor with
+other than two ends is left unclassified.
+
+`python -m hoytrim.checks.resnet build/gds/rarray.gds --record design/ladder.json`
+prints the count of each group of each side against the design record and
+fails on a difference.
 
 ## 2. Rules
 
