@@ -217,9 +217,9 @@ Table 3 lists the findings of the review of the end-gain change.
 
 The minutes are those that .ci/run prints for each stage, on a clean clone
 of main under taskset -c 0,1 with an empty HOME. Table 4 lists the last
-run: commit 11cd4a4, 2026-12-24, with 18 gm/ID tables, 1 cell (rarray,
-232 units and 128 dummies, extracted with wire resistance), 5 faults and
-no bench.
+run: commit 285076c, 2026-12-24, with 18 gm/ID tables, 1 cell (rarray,
+232 units and 128 dummies, extracted with wire resistance), 1 committed
+netlist held against its rebuild, 5 faults and no bench.
 
 .. list-table:: Table 4. Minutes of each stage of .ci/run
    :header-rows: 1
@@ -230,22 +230,23 @@ no bench.
      - Minutes
    * - install
      - the virtual environment from PyPI
-     - 0.4
+     - 0.3
    * - tests (make test)
      - 167 tests, 1 of them a listed miss, 49 ngspice runs
-     - 2.1
+     - 1.9
    * - tables (make tables)
      - 18 ngspice runs and the comparison of 18 tables
-     - 0.8
+     - 0.6
    * - build (netlists, layout, layout check)
      - 1 netlist, 1 GDS, 1 layout check
      - 0.0
    * - signoff run
-     - DRC, LVS and extraction of 1 cell, 5 faults
+     - DRC, LVS and extraction of 1 cell, the rebuilt netlist, 5 faults
      - 0.3
    * - whole .ci/run
      -
-     - 3.6
+     - 3.1
 
-The earlier runs took 1.7 minutes on commit b2eb69e (104 tests, no
-tables) and 2.7 minutes on commit 3a01a69 (75 tests, 3 faults).
+The earlier runs took 3.6 minutes on commit 11cd4a4 (167 tests, the same
+tables), 1.7 minutes on commit b2eb69e (104 tests, no tables) and 2.7
+minutes on commit 3a01a69 (75 tests, 3 faults).
