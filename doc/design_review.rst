@@ -232,7 +232,7 @@ netlist held against its rebuild, 5 faults and no bench.
      - the virtual environment from PyPI
      - 0.3
    * - tests (make test)
-     - 167 tests, 1 of them a listed miss, 49 ngspice runs
+     - 167 tests, 1 of them a listed miss
      - 1.9
    * - tables (make tables)
      - 18 ngspice runs and the comparison of 18 tables
