@@ -2,6 +2,7 @@
 # kit.py: sky130A paths, devices, layers and corners
 # ----------------------------------------------------------------------
 import os
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -67,12 +68,13 @@ class Kit:
         self.models = self.root / "libs.tech" / "combined" / "sky130.lib.spice"
         if not self.models.is_file():
             raise KitError(f"kit '{name}' has no model library at {self.models}")
+        self.sections = set(re.findall(r"^\.lib\s+(\S+)\s*$", self.models.read_text(), re.M))
 
     def model_section(self, process, mismatch=False):
         if process not in self.processes:
             raise KitError(f"unknown process '{process}': the kit's sections are {', '.join(self.processes)}")
         section = f"{process}_mm" if mismatch else process
-        if f".lib {section}\n" not in self.models.read_text():
+        if section not in self.sections:
             raise KitError(f"the model library {self.models} has no section {section}")
         return section
 

@@ -5,7 +5,6 @@ import io
 
 import docutils.core
 import docutils.nodes
-import pytest
 
 from tests.conftest import ROOT
 
