@@ -24,17 +24,17 @@ $(VENV)/done: requirements.txt
 
 # gm/ID tables, held against the committed ones
 tables: venv
-	$(PY) -m hoytrim.gmid sweep --out build/tables
-	$(PY) -m hoytrim.gmid compare tables build/tables
+	$(PY) -m hoytrim.gmid.sweep sweep --out build/tables
+	$(PY) -m hoytrim.gmid.sweep compare tables build/tables
 
 # Refreshes the committed tables. Never run in CI.
 tables-commit: venv
-	$(PY) -m hoytrim.gmid sweep --out build/tables
-	$(PY) -m hoytrim.gmid commit build/tables tables
+	$(PY) -m hoytrim.gmid.sweep sweep --out build/tables
+	$(PY) -m hoytrim.gmid.sweep commit build/tables tables
 
 # plots and figures of doc/gmid.md
 gmid-report: venv
-	$(PY) -m hoytrim.gmid report --out doc/gmid --run "$$(git rev-parse --short HEAD)"
+	$(PY) -m hoytrim.gmid.report --out doc/gmid --run "$$(git rev-parse --short HEAD)"
 
 # cell netlists from the design record
 netlists: venv

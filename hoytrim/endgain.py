@@ -16,6 +16,7 @@ from hoytrim import ROOT, ladder, netlist, spice
 from hoytrim.kit import LIMITS, Kit, KitError
 
 TEMPLATE = "benches/endgain_mc.sp.j2"
+RAW      = "endgain.raw"
 ARRAY    = ROOT / "build" / "cells" / "rarray.spice"
 RUNS     = ROOT / "build" / "runs" / "endgain"
 FIGURES  = ("gain_high", "gain_low")
@@ -162,36 +163,17 @@ def render(rec, kit, array, mismatch, seed=None, record_name="design/ladder.json
     return netlist.env().get_template(TEMPLATE).render(
         rec=rec, record_name=record_name, section=kit.model_section("tt", mismatch),
         lib_line=kit.lib_line("tt", mismatch), array=str(array), array_about=array_about,
-        seed=seed, magnitude=MAGNITUDE, vcm=VCM, vd=VD, aol=AOL, ron=RON, roff=ROFF,
+        seed=seed, raw=RAW, magnitude=MAGNITUDE, vcm=VCM, vd=VD, aol=AOL, ron=RON, roff=ROFF,
         switches=switches(), array_nodes=[nodes.get(p, p) for p in ladder.ports()])
 
 
-def parse(text, source):
-    """The figures gain_high and gain_low printed by a run; a missing or garbled one is an error."""
-    out = {}
-    for name in FIGURES:
-        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if not found:
-            raise EndgainError(f"{source}: the run printed no {name}")
-        if len(found) > 1:
-            raise EndgainError(f"{source}: the run printed {name} {len(found)} times")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise EndgainError(f"{source}: {name} = {found[0]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise EndgainError(f"{source}: {name} = {found[0]} is not a finite number")
-        out[name] = value
-    return out
-
-
 def run(folder, deck, init=()):
-    """One run in its own folder (hoytrim.spice.run), its figures parsed."""
+    """One run in its own folder (hoytrim.spice.run), its figures read from its raw file."""
     try:
-        text = spice.run(folder, deck, init)
+        plot, = spice.read(spice.run(folder, deck, init) / RAW, FIGURES)
     except spice.SpiceError as err:
         raise EndgainError(str(err)) from None
-    return parse(text, Path(folder) / "ngspice.log")
+    return {name: float(plot[name][0]) for name in FIGURES}
 
 
 # ======================================================================

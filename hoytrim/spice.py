@@ -1,15 +1,30 @@
 # ----------------------------------------------------------------------
-# spice.py: ngspice runs, one folder and one thread each
+# spice.py: ngspice runs through spicelib, and their raw files
 # ----------------------------------------------------------------------
 import os
 import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+from spicelib import RawRead
+from spicelib.raw.raw_classes import SpiceReadException
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+DECK = "deck.sp"
+LOG  = "deck.log"          # ngspice's own output (-o)
+OUT  = "deck.exe.log"      # what ngspice wrote to stdout and stderr
+
 
 class SpiceError(Exception):
-    """An ngspice run that did not finish."""
+    """An ngspice run that did not finish, or a raw file that cannot be read."""
+
+
+# spicelib passes -D ngbehavior=kiltpsa unless told otherwise. Run without
+# it, as the committed gm/ID tables were made, so that no compatibility mode
+# changes how the kit's models are read.
+class Ngspice(NGspiceSimulator):
+    _compatibility_mode = None
 
 
 def ngspice():
@@ -26,26 +41,45 @@ def nproc():
         return os.cpu_count() or 1
 
 
-def run(folder, deck, init=()):
-    """Write the deck into its own folder, run ngspice there on one thread, return its log.
+# ======================================================================
+# Runs
+# ======================================================================
+def tail(path, count=5):
+    path = Path(path)
+    if not path.is_file():
+        return f"({path.name} not written)"
+    return "\n".join(path.read_text(errors="replace").splitlines()[-count:])
 
-    init: further lines for the run's .spiceinit."""
-    folder = Path(folder)
+
+def run(folder, deck, init=()):
+    """Write the deck into its own folder and run ngspice there on one thread.
+
+    init: further lines for the run's .spiceinit. Returns the folder; the deck
+    writes its results there as raw files."""
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    for old in ("deck.sp", "ngspice.log"):
+    for old in [DECK, LOG, OUT, *(p.name for p in folder.glob("*.raw"))]:
         (folder / old).unlink(missing_ok=True)
-    (folder / "deck.sp").write_text(deck)
+    (folder / DECK).write_text(deck)
     (folder / ".spiceinit").write_text("\n".join(["* one thread per run", "set num_threads=1",
                                                   *init]) + "\n")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run([ngspice(), "-b", "deck.sp"], cwd=folder, env=env,
-                              stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if done.returncode != 0:
-        tail = "\n".join(text.splitlines()[-5:])
-        raise SpiceError(f"{folder}: ngspice ended with code {done.returncode}:\n{tail}")
-    return text
+
+    # spicelib starts ngspice with this process's environment
+    os.environ["OMP_NUM_THREADS"] = "1"
+    Ngspice.create_from(ngspice())
+    code = Ngspice.run(folder / DECK, cwd=folder, timeout=None, exe_log=True)
+    if code != 0:
+        raise SpiceError(f"{folder}: ngspice ended with code {code}:\n{tail(folder / LOG)}\n"
+                         f"{tail(folder / OUT)}")
+    return folder
+
+
+def log(folder):
+    """ngspice's output of the run in folder."""
+    path = Path(folder) / LOG
+    if not path.is_file():
+        raise SpiceError(f"{path}: the run wrote no log")
+    return path.read_text(errors="replace")
 
 
 def pool_map(task, items, jobs=None):
@@ -56,3 +90,43 @@ def pool_map(task, items, jobs=None):
         return list(pool.map(task, items))
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
+
+
+# ======================================================================
+# Raw files
+# ======================================================================
+def read(path, names, plots=1):
+    """The vectors `names` of every plot of a raw file: a list of {name: array}, one a plot.
+
+    A missing file, a plot count other than `plots`, a vector that is not in
+    a plot, a short vector or a value that is not finite fails. RawRead drops
+    a plot whose header is cut off, so the count catches a truncated file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: raw file not found (the run wrote none)")
+    try:
+        raw = RawRead(str(path), dialect="ngspice", verbose=False)
+    except (SpiceReadException, ValueError, IndexError, UnicodeDecodeError) as err:
+        raise SpiceError(f"{path}: not a readable raw file: {err}") from None
+    found = raw.plots
+    if len(found) != plots:
+        raise SpiceError(f"{path}: {len(found)} plots, expected {plots} (a truncated file?)")
+    out = []
+    for number, plot in enumerate(found, start=1):
+        have = plot.get_trace_names()
+        vectors = {}
+        for name in names:
+            if name not in have:
+                raise SpiceError(f"{path}: plot {number} has no vector {name}")
+            try:
+                values = plot.get_trace(name).get_wave()
+            except (SpiceReadException, ValueError) as err:
+                raise SpiceError(f"{path}: plot {number}, {name}: {err}") from None
+            if len(values) != plot.nPoints:
+                raise SpiceError(f"{path}: plot {number}, {name}: {len(values)} points, "
+                                 f"expected {plot.nPoints}")
+            if not np.all(np.isfinite(values)):
+                raise SpiceError(f"{path}: plot {number}, {name}: a value is not finite")
+            vectors[name] = values
+        out.append(vectors)
+    return out

@@ -116,18 +116,6 @@ def test_missing_garbled_and_short_limits_fail(tmp_path):
         endgain.limits(short)
 
 
-def test_parse_rejects_missing_and_garbled_figures():
-    good = "gain_high = 1.100469429512e+00\ngain_low = 8.995210216381e-01\n"
-    assert endgain.parse(good, "x") == {"gain_high": pytest.approx(1.100469429512),
-                                        "gain_low": pytest.approx(0.8995210216381)}
-    with pytest.raises(endgain.EndgainError, match="printed no gain_low"):
-        endgain.parse("gain_high = 1.1\n", "x")
-    with pytest.raises(endgain.EndgainError, match="not a number"):
-        endgain.parse("gain_high = 1.1x\ngain_low = 0.9\n", "x")
-    with pytest.raises(endgain.EndgainError, match="not a finite number"):
-        endgain.parse("gain_high = nan\ngain_low = 0.9\n", "x")
-
-
 def test_missing_netlist_fails_clearly(runs):
     with pytest.raises(endgain.EndgainError, match="array netlist not found.*hoytrim.netlist"):
         endgain.study(2, 1, out=runs / "missing", array=runs / "no_such_rarray.spice")
@@ -145,10 +133,17 @@ def test_quiet_array_marks_only_k_and_ladder_units(rec, array):
         endgain.quiet_array(".subckt rarray\n.ends\n", rec)
 
 
-def test_run_that_prints_no_figure_fails_clearly(runs):
-    deck = "no figure\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
-    with pytest.raises(endgain.EndgainError, match="printed no gain_high"):
-        endgain.run(runs / "no_figure", deck)
+def test_run_that_writes_no_raw_file_fails_clearly(runs):
+    deck = "no raw file\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(endgain.EndgainError, match="endgain.raw: raw file not found"):
+        endgain.run(runs / "no_raw", deck)
+
+
+def test_run_that_writes_one_figure_fails_clearly(runs):
+    deck = ("one figure\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet gain_high = v(a) / v(a)\n"
+            f"write {endgain.RAW} gain_high\n.endc\n.end\n")
+    with pytest.raises(endgain.EndgainError, match="no vector gain_low"):
+        endgain.run(runs / "one_figure", deck)
 
 
 def test_run_that_fails_names_the_code(runs):
@@ -203,12 +198,10 @@ X1 a 0 unit
 V2 b 0 1
 X2 b 0 unit
 .control
-set numdgt=12
 op
 let gain_high = -1 / i(v1)
 let gain_low = -1 / i(v2)
-print gain_high
-print gain_low
+write endgain.raw gain_high gain_low
 .endc
 .end
 """

@@ -12,13 +12,12 @@ vb{{ loop.index }} b{{ loop.index }} 0 {{ -sign * p.vsb }}
 x{{ loop.index }} d{{ loop.index }} g{{ loop.index }} 0 b{{ loop.index }} {{ device }} l={{ p.l }} w={{ p.w }}
 {% endfor %}
 .control
-set numdgt=7
+* Save exactly what {{ raw }} holds and write it without a list. ngspice
+* wrote no file and no error for a write line that listed 2000 vectors.
+{%- for line in saves %}
+save {{ line }}
+{%- endfor %}
 op
-{%- for p in points %}
-{%- set i = loop.index %}
-{%- for name in saved %}
-print @m.x{{ i }}.m{{ device }}[{{ name }}]
-{%- endfor %}
-{%- endfor %}
+write {{ raw }}
 .endc
 .end

@@ -16,17 +16,23 @@ x{{ loop.index }} d g 0 b {{ device }} l={{ length }} w={{ width }}
 {%- endfor %}
 
 .control
-set wr_singlescale
-set wr_vecnames
-set numdgt=7
+* Save exactly what {{ raw }} holds and write it without a list. ngspice
+* wrote no file and no error for a write line that listed 2000 vectors.
+save v(d) v(b)
 {%- for line in saves %}
 save {{ line }}
 {%- endfor %}
-{% for point in points %}
+
+* one plot for each VDS and VSB, appended
+{%- for point in points %}
+
 alter vd = {{ point.vd }}
 alter vb = {{ point.vb }}
 dc vg 0 {{ sign * vgs_max }} {{ sign * vgs_step }}
-wrdata {{ point.file }} {{ vectors }}
-{% endfor %}
+write {{ raw }}
+{%- if loop.first %}
+set appendwrite
+{%- endif %}
+{%- endfor %}
 .endc
 .end

@@ -24,13 +24,20 @@ Both create the Python virtual environment (`.venv`, from the pinned
   corners. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
   means that all that failed is on the pending list, `signoff/pending`.
 - ngspice, Magic, Netgen and KLayout, which `signoff` and the tests run.
+- spicelib (pinned in `requirements.txt`). `hoytrim/spice.py` starts every
+  ngspice run of the project through its NGspiceSimulator, in a folder of its
+  own on one thread and without a time limit. Its RawRead reads the binary
+  raw files that the benches write.
 - The sky130A process kit under `$PDK_ROOT`.
 
 ## What is built
 
 | part | source | built file |
 |---|---|---|
-| gm/ID tables of nfet_01v8 and pfet_01v8 | `hoytrim/gmid.py`, `templates/benches/gmid_sweep.sp.j2` | `tables/*.tsv` (committed), rebuilt in `build/tables` |
+| gm/ID tables of nfet_01v8 and pfet_01v8 | `hoytrim/gmid/sweep.py`, `templates/benches/gmid_sweep.sp.j2` | `tables/*.tsv` (committed), rebuilt in `build/tables` |
+| gm/ID lookup, the sizers' import | `hoytrim/gmid/table.py` | |
+| gm/ID reports and plots | `hoytrim/gmid/report.py` | `doc/gmid.md`, `doc/gmid/*.png` |
+| ngspice runs and raw files | `hoytrim/spice.py` | one folder a run under `build/runs` |
 | design record (provisional) | `design/ladder.json` | |
 | res_xhigh_po unit | `hoytrim/layout/res.py` | a cell of the array |
 | resistor array `rarray` | `hoytrim/layout/rarray.py` | `build/gds/rarray.gds` |

@@ -49,35 +49,41 @@ overlap capacitances, so the tables add them.
 
 With the overlap included, cgg_w agrees with the gate capacitance of an AC
 run (-Im(I_g) / omega at 1 MHz) to within 3 %
-(`tests/test_gmid.py::test_gate_capacitance_matches_an_ac_run`). Without it,
+(`tests/test_gmid_sweep.py::test_gate_capacitance_matches_an_ac_run`). Without it,
 BSIM4's cgg was 7 % low at W 5 um, L 1 um, VGS and VDS 0.9 V, tt, 27 C
 (28.8 fF against 31.1 fF, one probe run on 2026-12-24 that is not kept).
 
 ### 1.1 How the tables are made
 
-`make tables` runs `python -m hoytrim.gmid sweep`. Each device at each
+`make tables` runs `python -m hoytrim.gmid.sweep sweep`. Each device at each
 process and temperature is one ngspice run (`templates/benches/gmid_sweep.sp.j2`)
 in its own folder under `build/runs/gmid/`, on one thread, with at most
 `nproc` runs at once. The deck holds one instance for each length. For each
-pair of VDS and VSB it sweeps VGS in a DC sweep and writes the saved BSIM4
-outputs with `wrdata`. The models are those of
+pair of VDS and VSB it sweeps VGS in a DC sweep and appends the saved BSIM4
+outputs, with the drain and bulk voltages, as one plot of the binary raw
+file `sweep.raw`. The models are those of
 `libs.tech/combined/sky130.lib.spice`.
 
-The rebuilt tables go to `build/tables`. `python -m hoytrim.gmid compare
-tables build/tables` then holds every value against the committed table and
-fails on a relative difference over 2e-3, a missing or extra table, another
-grid or another kit, model or temperature. This own comparison stands in
-for signoff's `[[rebuilt]]`, which compares exactly. The last printed digit
-of a value can round the other way when ngspice runs on another processor.
-Two sweeps on this machine, one on cores 0 and 1 and one on cores 2 to 4,
-gave identical values.
+The raw file is read with spicelib's RawRead. The rebuild fails on a missing
+or truncated raw file, a missing vector, a value that is not finite, a plot
+count other than one for each pair of VDS and VSB, and a plot whose gate,
+drain or bulk voltages are not those of the grid.
+
+The rebuilt tables go to `build/tables`. `python -m hoytrim.gmid.sweep
+compare tables build/tables` then holds every value against the committed
+table and fails on a relative difference over 2e-3, a missing or extra
+table, another grid or another kit, model or temperature. This own
+comparison stands in for signoff's `[[rebuilt]]`, which compares exactly.
+The last printed digit of a value can round the other way when ngspice runs
+on another processor. Two sweeps on this machine, one on cores 0 and 1 and
+one on cores 2 to 4, gave identical values.
 
 `make tables-commit` copies a rebuild over `tables/`. CI never runs it.
 
 ## 2. Lookup
 
-`gmid.table(device, process, temp)` reads a committed table. Its methods
-answer the sizers' questions:
+`table(device, process, temp)` of `hoytrim/gmid/table.py` reads a
+committed table. Its methods answer the sizers' questions:
 
 | call | returns |
 |---|---|
@@ -89,6 +95,13 @@ The lookup interpolates with PCHIP over log L, VGS, VDS and VSB, and
 interpolates id_w and gds_id as logarithms. pygmid's lookup was read and
 not used. It loads only MATLAB files, interpolates ID linearly over VGS, and
 answers a request off its grid with a printed warning and NaN.
+
+The sizers import only `hoytrim/gmid/table.py`, which loads no sweep,
+report or plot code. The sweeps, the rebuild and the comparison are in
+`hoytrim/gmid/sweep.py`, the reports and plots in `hoytrim/gmid/report.py`.
+A test imports the lookup alone in a fresh interpreter and fails if
+`hoytrim.gmid.sweep`, `hoytrim.gmid.report`, `hoytrim.spice`, spicelib or
+matplotlib was loaded.
 
 The lookup raises an error for a point outside the grid, an unknown device,
 process, temperature or kit, and a missing or garbled table. It takes
@@ -243,4 +256,6 @@ The amplifier's inputs sit at vcm = 0.81 V at the lowest supply.
 The 18 tables take 20.8 MB, about 1.16 MB each (6.7 MB when compressed
 with gzip). `make tables` from a clean build, rebuild and comparison, took
 0.8 minutes on 2 cores (`.ci/run` under `taskset -c 0,1` on commits 9817960
-and 11cd4a4; doc/design_review.rst, R10). The tests of `tests/test_gmid.py` make 8 ngspice runs.
+and 11cd4a4; doc/design_review.rst, R10). The tests of
+`tests/test_gmid_sweep.py` and `tests/test_gmid_report.py` make 10 ngspice
+runs.
