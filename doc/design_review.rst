@@ -4,7 +4,9 @@ hoytrim: review table
 
 This table holds every finding of the design reviews of the plan: the
 design review of the first plan (R1 to R10), the second review of the plan
-(case 1) and the review of the end-gain change (E1 to E5). For each it gives
+(case 1), the review of the end-gain change (E1 to E5), the third review,
+of the own layout check (L1 to L8), and the fourth review, of the amplifier
+on the real network (T1 to T3). For each it gives
 the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. A run is named by the commit it ran on and its date.
 
@@ -122,7 +124,7 @@ Table 1 lists the findings of the design review of the first plan.
      - All codes of a corner in one ngspice run, cheap stretch benches,
        each fault rebuilds only what it touches, CI timed on 2 cores
        whenever a bench, cell or fault is added. Measured so far.
-     - Table 4 below.
+     - Table 6 below.
 
 
 2. Second review of the plan
@@ -212,16 +214,160 @@ Table 3 lists the findings of the review of the end-gain change.
      - Pending rows hoytrim:tia:sizer and hoytrim:ladder:pelgrom.
 
 
-4. CI time
+4. Third review: the own layout check
+=====================================
+
+Table 4 lists the cases of the third review, which tried to break make
+check-layout on commit a86116e with cases drawn from the array's generator
+or edited on a GDS copy. The tests are those of
+tests/test_layout_check.py, on copies of the drawn array edited with
+klayout.db, or for L8 on the array drawn with its groups moved, and "Own
+layout check of the resistor array", section 6, lists them. They were
+run with ``.venv/bin/python -m pytest -q tests/test_layout_check.py
+tests/test_doc.py`` on a working tree of commit a86116e that holds the
+fixes, 2026-12-24.
+
+.. list-table:: Table 4. Third review: the own layout check
+   :header-rows: 1
+   :widths: 14 30 8 26 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix and state
+     - Covered by
+   * - L1. A ring strip of another device passes
+     - One ring strip under rpm (86/20) in place of urpm (79/20), a
+       res_high_po strip, is reported as a closed ring.
+     - medium
+     - The reader records the device layers over each body. Every ring
+       strip must have the active strips' set, and a layer that leaves part
+       of the body bare counts as another set. Fixed.
+     - test_ring_strip_of_other_device_layers_fails (rpm for urpm, and
+       urpm 5 nm short of the body's edge).
+   * - L2. A ring strip of another size passes
+     - One ring strip of W 1.41 um, or of L 10 um, passes.
+     - medium
+     - Every ring strip must have the unit's W on the 5 nm grid, and the
+       unit's L in an active row. An end row strip must have the end rows'
+       L, because the generator draws those rows with 4 um bodies. In part:
+       both end rows at another common length pass.
+     - test_ring_strip_of_other_size_fails (W 1.41 um and 2.855 um, L
+       10 um and 30.005 um, end row L 4.005 um),
+       test_unit_is_the_most_common_size_in_either_order, and
+       test_both_end_rows_of_another_length_fail, marked xfail (strict).
+   * - L3. An untied dummy passes
+     - The met1 tie of a bottom ring strip to the tap ring is cut, its pads
+       still joined, and the strip passes as a dummy.
+     - medium
+     - Every dummy must have an end on vsub. An untied ring strip opens
+       the ring, and an untied dummy off the ring fails as a strip. Fixed.
+     - test_dummy_with_its_tie_cut_fails,
+       test_untied_dummy_inside_the_array_fails.
+   * - L4. An input route on met4 is not seen
+     - inp climbs through via3 and leaves the array on met4, and the check
+       says that no route of inp or inn leaves the array.
+     - medium
+     - The reader follows every metal and via up to met5 and reads labels
+       on met1 to met5. Fixed.
+     - test_input_route_leaving_on_any_metal_fails (met3, met4 and met5).
+   * - L5. An extra dummy column fails every centroid
+     - A second tied dummy column beside the ring on one side moves every
+       offset to 1.925 um, because the centre is the box round every body.
+     - high
+     - The centre is the centroid of the active strips. Fixed.
+     - test_second_dummy_column_moves_no_centroid (every offset
+       0.000 um).
+   * - L6. The array turned by 90 degrees fails with a pitch message
+     - The whole cell turned by 90 degrees fails on the column grid.
+     - low
+     - The reader records each body's direction, and the check refuses a
+       layout with a strip that runs along x, saying that it reads
+       vertical strips only. Fixed.
+     - test_rotated_array_is_refused.
+   * - L7. An untied strip is reported as a missing ring row
+     - A ring strip with its tie removed and its ends apart fails, but the
+       first line says that the whole bottom ring row is missing.
+     - low
+     - A strip whose ends reach no other resistor and no label is a dummy,
+       so the first ring line names it as not tied to vsub. Fixed.
+     - test_dummy_with_its_tie_removed_and_ends_apart_is_named_first.
+   * - L8. Groups of unequal spread pass
+     - n at the innermost places of each quadrant and f at the corners,
+       both point-symmetric, pass with offsets 0.
+     - low
+     - None. The check holds no interleaving rule, because neither the
+       specification nor the architecture gives a limit for it, and the
+       drawn array places each group in its own band round the centre.
+       Open, a listed miss.
+     - test_groups_of_unequal_spread_fail, marked xfail (strict).
+
+While the shield part is not built, a pass of the check reads "layout
+check: pass of ring, strips and centroids, input shield not checked", and
+the pending row hoytrim:proof:layout_check stays. test_closed_ring_passes
+and test_rarray_passes hold that line.
+
+
+5. Fourth review: the amplifier on the real network
+===================================================
+
+Table 5 lists the findings of the fourth review, a feasibility study of a
+folded cascode with common-source outputs, Cc, Rz, C_FB and CMFB on the
+network of p = 4 chains, k + 1 = 79.5, 0.3 pF of route and 2 pF loads, run
+at seven corners. Nothing of the amplifier is built yet, so each fix stands
+in the plan and its pending row.
+
+.. list-table:: Table 5. Fourth review: the amplifier on the real network
+   :header-rows: 1
+   :widths: 14 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix and state
+     - Covered by
+   * - T1. The kit's resistor is flat over temperature in ngspice
+     - A 2.85 x 30 um unit reads 21.51, 21.51 and 21.50 kOhm at -40, 27
+       and 125 C, because the model card's body tc1 of -2.47e-3 /K is not
+       applied to the body's equation. At 125 C the real R_U is about 22 %
+       lower, and in the study the heavier load cost 1.4 dB of loop gain.
+     - high
+     - Studies take R_U at each temperature from the model card and say
+       so, and signoff's corners see the kit as installed. Fixed in the
+       plan, open in the design.
+     - Pending row hoytrim:tia:sizer.
+   * - T2. A CMFB with a small steered share has a second DC state
+     - With one third of the PMOS folding current steered by the CMFB, the
+       operating point at ss, -40 C, 1.62 V from a poor guess settled with
+       both outputs at 17 mV, the tail in triode and the steered sources
+       off.
+     - high
+     - The sizer's study runs the operating point from both rails' guesses
+       and a supply ramp at every corner, and refuses a design with a
+       second state. Fixed in the plan, open in the design.
+     - Pending row hoytrim:tia:sizer.
+   * - T3. The 2 kHz row's reading
+     - The plan's hf bench printed the complex error, 5.5 to 7.9 LSB at a
+       230 to 380 kHz crossover with a C_FB pole near 0.9 MHz, where the
+       specification's row compares the magnitude at 2 kHz with the DC
+       gain, which the study met by 0.03 LSB.
+     - high
+     - The bench prints the specification's reading as the row's figure
+       and the complex error beside it as an own figure. Fixed in the plan,
+       open in the design.
+     - Pending row hoytrim:bench:hf.
+
+
+6. CI time
 ==========
 
 The minutes are those that .ci/run prints for each stage, on a clean clone
-of main under taskset -c 0,1 with an empty HOME. Table 4 lists the last
+of main under taskset -c 0,1 with an empty HOME. Table 6 lists the last
 run: commit 285076c, 2026-12-24, with 18 gm/ID tables, 1 cell (rarray,
 232 units and 128 dummies, extracted with wire resistance), 1 committed
 netlist held against its rebuild, 5 faults and no bench.
 
-.. list-table:: Table 4. Minutes of each stage of .ci/run
+.. list-table:: Table 6. Minutes of each stage of .ci/run
    :header-rows: 1
    :widths: 30 50 20
 

@@ -27,18 +27,27 @@ def test_review_table_renders_without_a_warning():
     tree, errors = _render(REVIEW.read_text())
     assert errors == ""
     tables = list(tree.findall(docutils.nodes.table))
-    assert len(tables) == 4
+    assert len(tables) == 6
     assert _first_cells(tables[0]) == [f"R{i}" for i in range(1, 11)]
     assert _first_cells(tables[1]) == ["Case 1"]
     assert _first_cells(tables[2]) == [f"E{i}" for i in range(1, 6)]
+    assert _first_cells(tables[3]) == [f"L{i}" for i in range(1, 9)]
+    assert _first_cells(tables[4]) == [f"T{i}" for i in range(1, 4)]
 
 
 def test_every_finding_has_a_severity_of_three_grades():
     tree, _ = _render(REVIEW.read_text())
-    for table in list(tree.findall(docutils.nodes.table))[:3]:
+    for table in list(tree.findall(docutils.nodes.table))[:5]:
         body = next(table.findall(docutils.nodes.tbody))
         for row in body.children:
             assert row.children[2].astext() in ("high", "medium", "low"), row.astext()[:40]
+
+
+def test_layout_check_cases_keep_their_severities():
+    tree, _ = _render(REVIEW.read_text())
+    body = next(list(tree.findall(docutils.nodes.table))[3].findall(docutils.nodes.tbody))
+    assert [row.children[2].astext() for row in body.children] == \
+        ["medium", "medium", "medium", "medium", "high", "low", "low", "low"]
 
 
 def test_a_broken_table_is_reported():

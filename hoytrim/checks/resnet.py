@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 import math
 import sys
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -12,10 +13,16 @@ from hoytrim import ladder
 from hoytrim.kit import LAYERS
 
 GDS_HEADER = b"\x00\x06\x00\x02"   # a GDSII stream opens with the HEADER record
-CONDUCTORS = ("head", "tap", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3")
+CONDUCTORS = ("head", "tap", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3",
+              "via3", "met4", "via4", "met5")
 STACK = (("head", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"),
-         ("met1", "via1"), ("via1", "met2"), ("met2", "via2"), ("via2", "met3"))
-LABELS = (("met1", "met1_label"), ("met2", "met2_label"), ("met3", "met3_label"))
+         ("met1", "via1"), ("via1", "met2"), ("met2", "via2"), ("via2", "met3"),
+         ("met3", "via3"), ("via3", "met4"), ("met4", "via4"), ("via4", "met5"))
+LABELS = tuple((metal, f"{metal}_label") for metal in ("met1", "met2", "met3", "met4", "met5"))
+
+# every other layer over a body is one of its device layers
+NOT_DEVICE = {LAYERS[name] for name in LAYERS
+              if name in CONDUCTORS + ("poly", "polyres") or name.endswith(("_label", "_pin"))}
 PROBE_DBU = 2      # an end's net is probed this far (database units) outside the body
 
 
@@ -30,6 +37,8 @@ class Resistor:
     w: float          # drawn width: mean length of the ends, um (None without an end)
     l: float          # drawn length: body area over w, um (None without an end)
     nets: tuple       # net of each end; a good resistor has exactly two
+    layers: tuple = ()      # device layers over the body, "79/20" or "79/20 in part"
+    vertical: bool = True   # ends across y, so the body runs along y
 
     @property
     def a(self):
@@ -131,6 +140,11 @@ def _probe_point(poly, edges):
     raise ResNetError(f"a resistor end at ({mx}, {my}) dbu has no outside side to probe")
 
 
+def _key(polygon):
+    box = polygon.bbox()
+    return (box.left, box.bottom, box.right, box.top)
+
+
 def read(path, cell=None):
     """Every resistor body of the cell (the single top cell unless named) and its nets."""
     layout, top = _layout(path, cell)
@@ -189,6 +203,21 @@ def read(path, cell=None):
         b = shapes.bbox()
         extent[names[cid]] = (b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu)
 
+    # device layers over each body
+    layers_of = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) in NOT_DEVICE:
+            continue
+        shapes = db.Region(top.begin_shapes_rec(index))
+        if shapes.is_empty():
+            continue
+        full = {_key(b) for b in bodies.inside(shapes).each()}
+        for b in bodies.overlapping(shapes).each():
+            name = f"{info.layer}/{info.datatype}"
+            layers_of.setdefault(_key(b), []).append(((info.layer, info.datatype),
+                                                      name if _key(b) in full else f"{name} in part"))
+
     # bodies, ends and their nets
     term = bodies.edges() & regions["head"].edges()
     raw = []
@@ -209,17 +238,23 @@ def read(path, cell=None):
             l = poly_.area() * dbu * dbu / w
         else:
             w = l = None
+        if ends:
+            vertical = all(e.p1.y == e.p2.y for es in ends for e in es)
+        else:
+            vertical = box.height() >= box.width()
+        layers = tuple(name for _, name in sorted(layers_of.get(_key(poly_), [])))
         cx, cy = (box.left + box.right) / 2 * dbu, (box.bottom + box.top) / 2 * dbu
-        raw.append((round(cy, 6), round(cx, 6), w, l, cids))
+        raw.append((round(cy, 6), round(cx, 6), w, l, cids, layers, vertical))
     raw.sort(key=lambda r: (r[0], r[1]))
     count = 0
     resistors = []
-    for cy, cx, w, l, cids in raw:
+    for cy, cx, w, l, cids, layers, vertical in raw:
         for cid in cids:
             if cid not in names:
                 count += 1
                 names[cid] = f"${count}"
-        resistors.append(Resistor(x=cx, y=cy, w=w, l=l, nets=tuple(names[c] for c in cids)))
+        resistors.append(Resistor(x=cx, y=cy, w=w, l=l, nets=tuple(names[c] for c in cids),
+                                  layers=layers, vertical=vertical))
     return Extraction(path=str(path), cell=top.name, resistors=resistors, labels=labels, extent=extent)
 
 
@@ -238,13 +273,18 @@ def classify(ext):
     port_nets = set(net_of.values())
     problems = []
 
+    # A strip whose ends reach no other resistor and no label is a dummy too,
+    # so that a dummy that lost its tie is judged as a dummy, not as a unit.
     vsub = net_of["vsub"]
+    touches = Counter(net for r in ext.resistors for net in set(r.nets))
+    labelled = {net for nets in ext.labels.values() for net in nets}
     dummies, active, odd = [], [], []
     for r in ext.resistors:
+        alone = all(touches[net] == 1 and net not in labelled for net in r.nets)
         if len(r.nets) != 2:
             odd.append(r)
             problems.append(f"{r} has {len(r.nets)} ends, not 2")
-        elif r.a == r.b or vsub in r.nets:
+        elif r.a == r.b or vsub in r.nets or alone:
             dummies.append(r)
         else:
             active.append(r)

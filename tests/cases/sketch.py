@@ -13,6 +13,7 @@ NET_BODY       = 30.0             # strips of the network sketch, 30 um long
 ROW_Y          = {-1: -57.5, 0: 0.0, 1: 57.5}   # body bottom of each row of the network
 TRACK_Y        = -5.0             # first met2 track, under the active row
 TRACK_PITCH    = 0.5
+RAIL_Y         = (-64.0, 92.0)    # vsub rails under and over the ring
 
 
 class Sketch:
@@ -95,12 +96,13 @@ def x_of(half, sign):
     return sign * (half - 0.5) * PITCH
 
 
-def network(shift=None, drop=(), ring=True, route_out=(), far=0.0):
+def network(shift=None, drop=(), ring=True, route_out=(), far=0.0, untie=()):
     """The sketch of a whole network. shift: group name ('n a', ...) -> dy of
     its strips; drop: places (row, col) left empty, row -1, 0 or 1 and col
     -18..17 (x = (col + 0.5) * PITCH); ring: draw the dummy ring; route_out:
     nets whose track runs on past the array's right edge; far: how much
-    farther down the ring's bottom row lies."""
+    farther down the ring's bottom row lies; untie: places of dummies whose
+    bar joins their pads only."""
     shift = shift or {}
     s = Sketch()
     units = {side: side_units(side) for side in ladder.SIDES}
@@ -125,13 +127,24 @@ def network(shift=None, drop=(), ring=True, route_out=(), far=0.0):
                 dummies += [(row, x_of(half, 1)), (row, x_of(half, -1))]
         dummies += [(0, x_of(edge, 1)), (0, x_of(edge, -1))]
 
+    # dummies, each tied by a met1 bar to the vsub rail under or over the array
     col = lambda x: round(x / PITCH - 0.5)
+    edge_x = x_of(HALF_PLACES + 3, 1)
+    for y in RAIL_Y:
+        s.box("met1", -edge_x - 0.25, y - 0.25, edge_x, y + 0.25)
+    s.box("met1", -edge_x - 0.25, RAIL_Y[0], -edge_x + 0.25, RAIL_Y[1])
+    s.text("vsub", -edge_x, 0.0)
     for row, x in dummies:
         if (row, col(x)) in drop:
             continue
         y0 = ROW_Y[row] - (far if row == -1 else 0.0)
         s.strip(x, y0=y0, body=NET_BODY)
-        s.box("met1", x - 0.1, y0 - HEAD + 0.1, x + 0.1, y0 + NET_BODY + HEAD - 0.1)
+        if (row, col(x)) in untie:
+            s.box("met1", x - 0.1, y0 - HEAD + 0.1, x + 0.1, y0 + NET_BODY + HEAD - 0.1)
+        elif row == -1:
+            s.box("met1", x - 0.1, RAIL_Y[0], x + 0.1, y0 + NET_BODY + HEAD - 0.1)
+        else:
+            s.box("met1", x - 0.1, y0 - HEAD + 0.1, x + 0.1, RAIL_Y[1])
 
     # active strips, each head to its net's met2 track by met3
     drops = {}
@@ -154,6 +167,4 @@ def network(shift=None, drop=(), ring=True, route_out=(), far=0.0):
             s.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         if net in ladder.ports():
             s.text(net, min(xs), y, metal="met2")
-    s.box("met1", 0, -60, 1, -59)
-    s.text("vsub", 0.5, -59.5)
     return s
