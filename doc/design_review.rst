@@ -222,10 +222,9 @@ check-layout on commit a86116e with cases drawn from the array's generator
 or edited on a GDS copy. The tests are those of
 tests/test_layout_check.py, on copies of the drawn array edited with
 klayout.db, or for L8 on the array drawn with its groups moved, and "Own
-layout check of the resistor array", section 6, lists them. They were
-run with ``.venv/bin/python -m pytest -q tests/test_layout_check.py
-tests/test_doc.py`` on a working tree of commit a86116e that holds the
-fixes, 2026-12-24.
+layout check of the resistor array", section 6, lists them. They ran in
+make test of .ci/run on a clean clone of commit 884c423, 2026-12-24, where
+every case passed or stayed a listed miss.
 
 .. list-table:: Table 4. Third review: the own layout check
    :header-rows: 1
@@ -363,9 +362,10 @@ in the plan and its pending row.
 
 The minutes are those that .ci/run prints for each stage, on a clean clone
 of main under taskset -c 0,1 with an empty HOME. Table 6 lists the last
-run: commit 285076c, 2026-12-24, with 18 gm/ID tables, 1 cell (rarray,
+run: commit 884c423, 2026-12-24, with 18 gm/ID tables, 1 cell (rarray,
 232 units and 128 dummies, extracted with wire resistance), 1 committed
-netlist held against its rebuild, 5 faults and no bench.
+netlist held against its rebuild, 5 faults and no bench. Every ngspice run
+of the project went through spicelib.
 
 .. list-table:: Table 6. Minutes of each stage of .ci/run
    :header-rows: 1
@@ -376,23 +376,30 @@ netlist held against its rebuild, 5 faults and no bench.
      - Minutes
    * - install
      - the virtual environment from PyPI
-     - 0.3
+     - 0.5
    * - tests (make test)
-     - 167 tests, 1 of them a listed miss
-     - 1.9
+     - 210 tests, 3 of them listed misses
+     - 4.7
    * - tables (make tables)
      - 18 ngspice runs and the comparison of 18 tables
-     - 0.6
+     - 1.9
    * - build (netlists, layout, layout check)
      - 1 netlist, 1 GDS, 1 layout check
      - 0.0
    * - signoff run
      - DRC, LVS and extraction of 1 cell, the rebuilt netlist, 5 faults
-     - 0.3
+     - 0.5
    * - whole .ci/run
      -
-     - 3.1
+     - 7.6
 
-The earlier runs took 3.6 minutes on commit 11cd4a4 (167 tests, the same
+make tables took 1.9 minutes against 0.6 on commit 285076c. One sweep of
+nfet_01v8 at tt, 27 C took 7.3 s of ngspice in both forms, the earlier
+wrdata deck and the raw-file deck (one run each, on 8 cores with nothing
+else running), and RawRead read its raw file in 1.9 s. The rest of the
+difference was not traced.
+
+The earlier runs took 3.1 minutes on commit 285076c (167 tests passed and
+1 listed miss, the same tables), 3.6 minutes on commit 11cd4a4 (167 tests, the same
 tables), 1.7 minutes on commit b2eb69e (104 tests, no tables) and 2.7
 minutes on commit 3a01a69 (75 tests, 3 faults).

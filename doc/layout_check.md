@@ -126,8 +126,8 @@ layout whose pitch cannot be found.
 
 ## 4. Result on the drawn array
 
-Run: `make check-layout` on a working tree of commit a86116e that holds the
-check as this document describes it, 2026-12-24, for the design record
+Run: `make check-layout` in `.ci/run` on a clean clone of commit 884c423,
+2026-12-24, for the design record
 design/ladder.json (n = f = 8, k = 78, 2.85 x 30 um units).
 
 | figure | value |
@@ -154,8 +154,9 @@ are run by `signoff run` with `make check-layout` as their command.
 | ring_missing | the generator places no ring of dummy strips | ring open |
 | centroid_split_check | both units of every centroid pair on one side of the centre | centroid off |
 
-Both were caught in CI (`signoff run`, faults 5 of 5 on commit b2eb69e).
-Each patch was also applied to a copy of the working tree of section 4, and
+Both were caught in CI (`signoff run`, faults 5 of 5 on commit 884c423).
+Each patch was also applied to a copy of the working tree whose check
+became commit 884c423, and
 the array was redrawn and checked with the two commands of `make
 check-layout`. With ring_missing the check names the bottom edge first (no
 row of strips below the active rows), then each place of the side columns
