@@ -74,14 +74,6 @@ def run(folder, deck, init=()):
     return folder
 
 
-def log(folder):
-    """ngspice's output of the run in folder."""
-    path = Path(folder) / LOG
-    if not path.is_file():
-        raise SpiceError(f"{path}: the run wrote no log")
-    return path.read_text(errors="replace")
-
-
 def pool_map(task, items, jobs=None):
     """task(item) for every item, at most `jobs` (and never more than nproc) at once, in order."""
     jobs = min(jobs or nproc(), nproc())
