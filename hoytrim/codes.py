@@ -37,15 +37,6 @@ NOOPITER  = -35.0                    # C, corners at or below go straight to gmi
 REACH_MAX = 1.0                      # Newton step to the zero current, in STEPs, at most
 BEND_TOL  = 1e-6                     # V, middle point off the outer two's line, both sides, at most
 
-# Read the kit in ngspice's compatibility mode hs, because without it
-# ngspice-45 takes some 3.5 minutes and 2.7 GB to load rnet's thousands of
-# switch instances (4 codes at ss_cold_lv: 218 s, against 11 s with hs).
-# The mode reads the kit's ss and ff transistor corners a little otherwise:
-# R_on of a 5 um gate at vcm is 2.1 % higher at ss_cold_lv and 6 % lower at
-# ff_cold_lv than in the default mode that made the gm/ID tables, equal at
-# tt; R_U is equal at all three (tests/test_codes.py). At ss_cold_lv the end
-# gains of rnet moved by 6.5e-6 and 3.4e-6 between the modes.
-INIT      = ("set ngbehavior=hs",)
 
 
 class CodesError(Exception):
@@ -188,7 +179,7 @@ def run_codes(corner, kit, cells, folder, codes=ALL, cells_about=None):
     deck = render(corner, kit, cells, codes, cells_about)
     start = time.monotonic()
     try:
-        spice.run(folder, deck, INIT)
+        spice.run(folder, deck)
     except spice.SpiceError as err:
         raise CodesError(f"{corner.name}: {err}") from None
     seconds = time.monotonic() - start

@@ -450,7 +450,7 @@ def _deck(title, kit, corner, array, lines, control):
             f".temp {corner.temp:g}",
             "",
             f"Xarray {' '.join(array_ports(array))} rarray"]
-    return "\n".join(head + lines + [".control", *control, ".endc", ".end", ""])
+    return "\n".join(head + lines + [".control", *control, "quit", ".endc", ".end", ""])
 
 
 def beta_deck(kit, corner, array, magnitude, sign, c_fb=C_FB_SHOWN, r_on_b0=0.0, r_mux=0.0):

@@ -2,6 +2,7 @@
 # spice.py: ngspice runs through spicelib, and their raw files
 # ----------------------------------------------------------------------
 import os
+import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -20,9 +21,14 @@ class SpiceError(Exception):
     """An ngspice run that did not finish, or a raw file that cannot be read."""
 
 
-# spicelib passes -D ngbehavior=kiltpsa unless told otherwise. Run without
-# it, as the committed gm/ID tables were made, so that no compatibility mode
-# changes how the kit's models are read.
+# The kit's own simulator mode, as its ngspice init file and signoff set it.
+# Every run reads the kit so: a device drawn on a bin edge (W 5 um, L 1 or
+# 2 um) takes another bin in another mode.
+KIT_MODE = ("set ngbehavior=hsa", "set ng_nomodcheck")
+
+
+# spicelib passes -D ngbehavior=kiltpsa unless told otherwise. Pass nothing,
+# so that the run's .spiceinit alone sets the mode.
 class Ngspice(NGspiceSimulator):
     _compatibility_mode = None
 
@@ -51,18 +57,45 @@ def tail(path, count=5):
     return "\n".join(path.read_text(errors="replace").splitlines()[-count:])
 
 
+def check_quit(deck):
+    """Refuse a deck whose control block does not end in quit.
+
+    spicelib starts ngspice with -r, and in batch mode ngspice then runs the
+    circuit once more after the control block unless it quits: an op of the
+    whole deck that doubled the cost of a load and op and was never read."""
+    lines = [line.strip() for line in deck.splitlines()]
+    if not any(line.lower() == ".control" for line in lines):
+        return
+    ends = [i for i, line in enumerate(lines) if line.lower() == ".endc"]
+    if not ends:
+        raise SpiceError("the deck's control block has no .endc")
+    last = [line for line in lines[:ends[-1]] if line and not line.startswith("*")]
+    if not last or last[-1].lower() != "quit":
+        raise SpiceError("the deck's control block does not end in quit, so ngspice would run "
+                         "the circuit once more after it")
+
+
 def run(folder, deck, init=()):
     """Write the deck into its own folder and run ngspice there on one thread.
 
-    init: further lines for the run's .spiceinit. Returns the folder; the deck
-    writes its results there as raw files."""
+    init: further lines for the run's .spiceinit, which may not set the mode
+    (KIT_MODE). Returns the folder; the deck writes its results there as raw
+    files."""
+    for line in init:
+        if re.search(r"ngbehavior|ng_nomodcheck", line, re.I):
+            raise SpiceError(f"init line '{line}' sets the simulator mode; every run reads the kit "
+                             f"in its own mode ({', '.join(KIT_MODE)})")
+    if re.search(r"ngbehavior|ng_nomodcheck", deck, re.I):
+        raise SpiceError("the deck sets the simulator mode; every run reads the kit in its own mode "
+                         f"({', '.join(KIT_MODE)}) from its .spiceinit")
+    check_quit(deck)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for old in [DECK, LOG, OUT, *(p.name for p in folder.glob("*.raw"))]:
         (folder / old).unlink(missing_ok=True)
     (folder / DECK).write_text(deck)
-    (folder / ".spiceinit").write_text("\n".join(["* one thread per run", "set num_threads=1",
-                                                  *init]) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(["* the kit's mode, one thread per run", *KIT_MODE,
+                                                  "set num_threads=1", *init]) + "\n")
 
     # spicelib starts ngspice with this process's environment
     os.environ["OMP_NUM_THREADS"] = "1"

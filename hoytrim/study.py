@@ -20,9 +20,6 @@ CODES     = (("high", 63, 0), ("low", 63, 1), ("zero", 0, 0))      # name, magni
 POINTS    = 20                                # per decade, loop probe
 F_START   = 10.0                              # Hz
 F_STOP    = 1e8                               # Hz
-# No compatibility mode, as signoff and the gm/ID tables run the kit: with
-# ngbehavior=hs the loop gain at ff_hot_hv read 8.6 dB lower.
-INIT      = ()
 LOG_VALUE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 STARTUP_NODES = ("outp", "outn", "oap", "oan", "vgp", "vgn", "cmc", "ibias",
                  "xota.xp", "xota.xn", "xota.fp", "xota.fn", "xota.sp", "xota.sn",
@@ -174,7 +171,7 @@ def run_corner(task, again=True):
     corner, folder, cells, amp, kit, tc = task
     if again:
         try:
-            spice.run(folder, deck(corner, amp, cells, kit, tc=tc), INIT)
+            spice.run(folder, deck(corner, amp, cells, kit, tc=tc))
         except spice.SpiceError as err:
             return {"corner": corner.name, "error": str(err)}
     try:
@@ -191,7 +188,7 @@ def run_startup(task, again=True):
     body = "\n".join(line for line in body.splitlines()[1:] if line.strip() != ".end")
     try:
         if again:
-            return state, startup.run_state(folder, body, STARTUP_NODES, corner.vdd, state, INIT, settle=True)
+            return state, startup.run_state(folder, body, STARTUP_NODES, corner.vdd, state, settle=True)
         return state, startup.read_state(folder, STARTUP_NODES, state, settle=True)
     except startup.StartupError as err:
         return state, {"error": str(err)}

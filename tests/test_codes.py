@@ -174,50 +174,6 @@ def test_fault_past_half_an_lsb_at_ss_cold_lv(short_narrow):
 
 
 # ======================================================================
-# ngspice's compatibility mode hs against its default
-# ======================================================================
-MODE_DECK = """one transmission gate and one unit resistor, corner {name}
-{lines}
-.temp {temp}
-Vdd vdd 0 {vdd}
-Va a 0 {half}
-Vb b 0 {low}
-XN a vdd b 0 {nfet} w=5 l=0.15
-XP a 0 b vdd {pfet} w=5 l=0.15
-Vr r 0 {half}
-XR r 0 0 {res} l={l}
-.control
-op
-let ron = 0.0005 / -i(va)
-let ru = {half} / -i(vr)
-write mode.raw ron ru
-.endc
-.end
-"""
-
-
-# R_on in mode hs over R_on in the default mode, and how far it may lie
-# from that: equal at tt, 2.1 % high at ss_cold_lv, 6.0 % low at ff_cold_lv
-# (one run of this deck in each mode)
-MODE_RATIO = {"tt": (1.0, 1e-6), "ss_cold_lv": (1.0214, 0.005), "ff_cold_lv": (0.9400, 0.005)}
-
-
-@pytest.mark.parametrize("name", sorted(MODE_RATIO))
-def test_mode_hs_against_the_default_mode(rec, tmp_path, name):
-    corner, kit = CORNERS[name], Kit()
-    deck = MODE_DECK.format(name=name, lines="\n".join(kit.corner_lines(corner)), temp=corner.temp,
-                            vdd=corner.vdd, half=corner.vdd / 2, low=corner.vdd / 2 - 0.0005,
-                            nfet=Kit.nfet, pfet=Kit.pfet, res=Kit.xhigh_po(rec.w), l=rec.l)
-    got = {}
-    for mode, init in (("default", ()), ("hs", codes.INIT)):
-        plot, = spice.read(spice.run(tmp_path / mode, deck, init) / "mode.raw", ["ron", "ru"])
-        got[mode] = (float(plot["ron"][0]), float(plot["ru"][0]))
-    ratio, tol = MODE_RATIO[name]
-    assert got["hs"][0] / got["default"][0] == pytest.approx(ratio, abs=tol)
-    assert got["hs"][1] == pytest.approx(got["default"][1], rel=1e-9)
-
-
-# ======================================================================
 # Inputs that must fail
 # ======================================================================
 def test_code_lists_that_fail():
@@ -283,6 +239,7 @@ compose gains values {gains}
 compose reach values {reach}
 compose bend values {bend}
 write codes.raw codes gains reach bend
+quit
 .endc
 .end
 """

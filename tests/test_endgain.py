@@ -124,20 +124,20 @@ def test_quiet_array_marks_only_k_and_ladder_units(rec, array):
 
 
 def test_run_that_writes_no_raw_file_fails_clearly(runs):
-    deck = "no raw file\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    deck = "no raw file\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nquit\n.endc\n.end\n"
     with pytest.raises(endgain.EndgainError, match="endgain.raw: raw file not found"):
         endgain.run(runs / "no_raw", deck)
 
 
 def test_run_that_writes_one_figure_fails_clearly(runs):
     deck = ("one figure\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet g63p = v(a) / v(a)\n"
-            f"write {endgain.RAW} g63p\n.endc\n.end\n")
+            f"write {endgain.RAW} g63p\nquit\n.endc\n.end\n")
     with pytest.raises(endgain.EndgainError, match="no vector g63m"):
         endgain.run(runs / "one_figure", deck)
 
 
 def test_run_that_fails_names_the_code(runs):
-    deck = "bad include\n.include no_such_file.spice\n.control\nop\n.endc\n.end\n"
+    deck = "bad include\n.include no_such_file.spice\n.control\nop\nquit\n.endc\n.end\n"
     with pytest.raises(endgain.EndgainError, match="ngspice ended with code"):
         endgain.run(runs / "bad_include", deck)
 
@@ -236,6 +236,7 @@ let g32m = 1
 let g0p = 1
 let g0m = 1
 write endgain.raw g63p g63m g31p g32p g31m g32m g0p g0m
+quit
 .endc
 .end
 """

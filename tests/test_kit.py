@@ -105,6 +105,7 @@ X1 a b sub sky130_fd_pr__res_xhigh_po_2p85 l=30
 op
 let r = (v(a) - v(b)) / -i(v1)
 write unit.raw r
+quit
 .endc
 .end
 """

@@ -60,7 +60,7 @@ def array(rec, runs):
 
 def _unit_deck(kit, lines, control):
     return "\n".join(["* units of res_xhigh_po", *kit.process_lines("tt"), *lines,
-                      ".control", *control, ".endc", ".end", ""])
+                      ".control", *control, "quit", ".endc", ".end", ""])
 
 
 # ======================================================================

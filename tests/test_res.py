@@ -107,6 +107,7 @@ set num_threads=1
 op
 let r = 0.1 / -i(V1)
 echo "r_ohm = $&r"
+quit
 .endc
 .end
 """)

@@ -1,7 +1,10 @@
 # ----------------------------------------------------------------------
 # test_spice.py: ngspice runs through spicelib and raw files
 # ----------------------------------------------------------------------
+import os
+import re
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -20,6 +23,7 @@ write divider.raw v(b)
 set appendwrite
 dc v1 0 1 0.25
 write divider.raw v(b)
+quit
 .endc
 .end
 """
@@ -83,7 +87,7 @@ def test_garbled_file_fails(tmp_path):
 
 def test_failed_run_names_its_code(tmp_path):
     with pytest.raises(spice.SpiceError, match="ngspice ended with code 1"):
-        spice.run(tmp_path / "bad", "bad deck\nX1 a b no_such_subcircuit\n.control\nop\n.endc\n.end\n")
+        spice.run(tmp_path / "bad", "bad deck\nX1 a b no_such_subcircuit\n.control\nop\nquit\n.endc\n.end\n")
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
@@ -95,3 +99,70 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 def test_one_thread_a_run(divider):
     init = (divider.parent / ".spiceinit").read_text()
     assert "set num_threads=1" in init.splitlines()
+
+
+# ======================================================================
+# The kit's simulator mode
+# ======================================================================
+def kit_init_lines():
+    """The set lines of the kit's own ngspice init file."""
+    path = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    assert path.is_file(), f"the kit's init file {path} is missing"
+    return [line.strip() for line in path.read_text().splitlines() if line.strip().startswith("set ")]
+
+
+def test_mode_is_the_kit_init_files():
+    assert list(spice.KIT_MODE) == kit_init_lines()
+
+
+def test_every_run_reads_the_kit_in_its_mode(divider):
+    init = (divider.parent / ".spiceinit").read_text().splitlines()
+    assert [line for line in init if "ngbehavior" in line or "nomodcheck" in line] == list(spice.KIT_MODE)
+    assert "Compatibility modes selected: hs a" in (divider.parent / spice.LOG).read_text()
+
+
+@pytest.mark.parametrize("init", [("set ngbehavior=hs",), ("set ngbehavior=kiltpsa",), ("unset ng_nomodcheck",)])
+def test_init_line_of_another_mode_fails(tmp_path, init):
+    with pytest.raises(spice.SpiceError, match="sets the simulator mode"):
+        spice.run(tmp_path / "mode", DIVIDER, init)
+
+
+def test_deck_that_sets_a_mode_fails(tmp_path):
+    deck = DIVIDER.replace(".control\n", ".control\nset ngbehavior=ps\n")
+    with pytest.raises(spice.SpiceError, match="the deck sets the simulator mode"):
+        spice.run(tmp_path / "mode", deck)
+
+
+def test_only_spice_py_starts_ngspice():
+    # every run goes through spice.run, which writes the mode; no other file starts ngspice
+    starters = re.compile(r"NGspiceSimulator|create_from|\[\s*[\"']ngspice[\"']|which\([\"']ngspice")
+    found = [str(p.relative_to(ROOT)) for p in sorted((ROOT / "hoytrim").rglob("*.py"))
+             if starters.search(p.read_text())]
+    assert found == ["hoytrim/spice.py"]
+
+
+def test_no_template_sets_a_mode():
+    found = [p.name for p in sorted((ROOT / "templates").rglob("*.j2"))
+             if re.search(r"ngbehavior|nomodcheck", p.read_text(), re.I)]
+    assert found == []
+
+
+# ======================================================================
+# Control blocks end in quit
+# ======================================================================
+def test_control_block_without_quit_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="does not end in quit"):
+        spice.run(tmp_path / "noquit", DIVIDER.replace("quit\n", ""))
+
+
+def test_control_block_without_endc_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="has no .endc"):
+        spice.run(tmp_path / "noendc", DIVIDER.replace(".endc\n", ""))
+
+
+def test_quit_spares_the_second_analysis(divider):
+    # with -r and no quit, ngspice's log holds a second "Doing analysis" and
+    # "OP information in rawfile" after the control block
+    log = (divider.parent / spice.LOG).read_text()
+    assert "OP information in rawfile" not in log
+    assert log.count("Doing analysis") == 2     # the op and the dc sweep of the deck

@@ -221,7 +221,7 @@ def test_decks_of_the_guesses():
     for deck in (low, high):
         control = deck[deck.index(".control"):]
         assert control == [".control", "save " + " ".join(f"v(n{k})" for k in range(8)),
-                           "save v(n8) v(n9)", "op", "write state.raw", ".endc", ".end"]
+                           "save v(n8) v(n9)", "op", "write state.raw", "quit", ".endc", ".end"]
 
 
 def test_deck_of_the_ramp():
@@ -231,7 +231,7 @@ def test_deck_of_the_ramp():
     assert "VDD vdd 0 pwl(0 0 5e-05 1.8)" in deck
     assert not any(line.startswith(".nodeset") for line in deck)
     assert deck[deck.index(".control"):] == [".control", "save v(a)", "tran 1e-06 0.00105",
-                                             "write state.raw", ".endc", ".end"]
+                                             "write state.raw", "quit", ".endc", ".end"]
 
 
 @pytest.mark.parametrize("text, message", [

@@ -25,6 +25,7 @@ Vb b 0 {low}
 op
 let r = 0.0005 / -i(va)
 write gate.raw r
+quit
 .endc
 .end
 """

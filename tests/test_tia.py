@@ -194,7 +194,7 @@ def test_mim_capacitance_per_area_against_ngspice(runs):
     kit = Kit()
     deck = "\n".join(["* mim capacitance", *kit.process_lines("tt"),
                       "Vin a 0 dc 0 ac 1", "X1 a 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20",
-                      ".control", "ac lin 1 1e6 1e6", "write cap.raw i(vin)", ".endc", ".end", ""])
+                      ".control", "ac lin 1 1e6 1e6", "write cap.raw i(vin)", "quit", ".endc", ".end", ""])
     folder = spice.run(runs / "mim", deck)
     i = spice.read(folder / "cap.raw", ["i(vin)"])[0]["i(vin)"][0]
     c = abs(complex(i).imag) / (2 * math.pi * 1e6)

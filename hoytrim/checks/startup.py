@@ -216,7 +216,7 @@ def state_deck(body, nodes, vdd, state, ramp=RAMP, settle=False):
 
     saves = ["save " + " ".join(vector(n) for n in row) for row in _rows(nodes)]
     return "\n".join([title, *lines, *guesses, "", ".control", *saves, analysis,
-                      f"write {RAW}", ".endc", ".end", ""])
+                      f"write {RAW}", "quit", ".endc", ".end", ""])
 
 
 # ======================================================================

@@ -19,5 +19,6 @@ save {{ line }}
 {%- endfor %}
 op
 write {{ raw }}
+quit
 .endc
 .end

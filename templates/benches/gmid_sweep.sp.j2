@@ -34,5 +34,6 @@ write {{ raw }}
 set appendwrite
 {%- endif %}
 {%- endfor %}
+quit
 .endc
 .end

@@ -75,6 +75,7 @@ alter vinn acmag = 0
 * ngspice's data limit (4.7 GB) at the hot corners.
 destroy all
 {%- endfor %}
+quit
 .endc
 {%- endif %}
 .end

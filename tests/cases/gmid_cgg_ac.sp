@@ -14,5 +14,6 @@ x1 d g 0 b sky130_fd_pr__nfet_01v8 l={l} w={w}
 ac lin 1 1e6 1e6
 let cgg_ac = -imag(i(vg)) / (2 * pi * 1e6)
 write cgg.raw cgg_ac
+quit
 .endc
 .end

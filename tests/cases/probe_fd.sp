@@ -60,5 +60,6 @@ alter vinn acmag = 0
 * every AC source back at 0
 ac lin 1 1e3 1e3
 write probe_after.raw v(outp) v(outn) v(oap) v(oan)
+quit
 .endc
 .end
