@@ -17,7 +17,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS      := 1
 
 .PHONY: all venv tables tables-commit gmid-report size netlists netlists-commit layout check-layout \
-        signoff test endgain codes codes-b5-narrow study study-tc clean
+        signoff test endgain codes codes-b5-narrow study study-tc weight supply clean
 
 # main job
 all: tables size check-layout signoff
@@ -76,7 +76,7 @@ endgain: netlists
 	$(PY) -m hoytrim.endgain --samples 400 --seed 1 --corner tt --r-mux-of-record
 	$(PY) -m hoytrim.endgain --samples 400 --seed 2 --corner ss_cold_lv --r-mux-of-record
 
-# 128-code study of rnet at every corner, ideal amplifier (doc/switches.md)
+# 128-code study of rnet at every corner, ideal amplifier, and rnet's supply current (doc/switches.md)
 codes: netlists
 	$(PY) -m hoytrim.codes --corners all --jobs $(JOBS) --out build/runs/codes
 
@@ -89,6 +89,14 @@ codes-b5-narrow: venv
 	$(PY) -m hoytrim.netlist --record $(RECORD) --switches $(FAULT)/design/switches.json --tia $(TIA) --out $(FAULT)/cells
 	$(PY) -m hoytrim.codes --corners all --jobs $(JOBS) --cells $(FAULT)/cells \
 	    --switches $(FAULT)/design/switches.json --out build/runs/codes_b5_narrow
+
+# time and memory of one load and op of the whole block at tt (doc/switches.md)
+weight: venv
+	$(PY) -m hoytrim.weight --corners tt --out build/runs/weight
+
+# supply current and state of the whole block at every corner, 1.1 code
+supply: venv
+	$(PY) -m hoytrim.weight --corners all --jobs $(JOBS) --out build/runs/supply
 
 # amplifier study at every corner: op, loops, 2 kHz gain, supply, start-up (doc/tia.md)
 study: netlists

@@ -5,8 +5,10 @@ hoytrim: review table
 This table holds every finding of the design reviews of the plan: the
 design review of the first plan (R1 to R10), the second review of the plan
 (case 1), the review of the end-gain change (E1 to E5), the third review,
-of the own layout check (L1 to L8), and the fourth review, of the amplifier
-on the real network (T1 to T3). For each it gives
+of the own layout check (L1 to L8), the fourth review, of the amplifier
+on the real network (T1 to T3), and the fifth review, of the landed
+amplifier against the kit and signoff (M1 to M6, S1 to S4, D1 to D3). For
+each it gives
 the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. A run is named by the commit it ran on and its date.
 
@@ -505,3 +507,132 @@ The earlier runs took 7.6 minutes on commit 884c423 (210 tests, tables
 miss, the same tables), 3.6 minutes on commit 11cd4a4 (167 tests, the same
 tables), 1.7 minutes on commit b2eb69e (104 tests, no tables) and 2.7
 minutes on commit 3a01a69 (75 tests, 3 faults).
+
+
+7. Fifth review: the landed amplifier against the kit and signoff
+=================================================================
+
+Table 7 lists the findings of the fifth review, three checks on the landed
+design of commit ef9ebaa: a second simulation of the whole block, a Monte
+Carlo of the whole block with the kit's mismatch, and a breaker of the DNL
+judge and the start-up comparison. The rows M1, M3, M4 and M6 belong to the
+repair of the kit's mode and the switch row. M2 and M5 wait for the
+amplifier's re-sizing, and S1 to S4 and D1 to D3 for the repair of the
+judges after it. The last row was found during the repair.
+
+.. list-table:: Table 7. Fifth review: the landed amplifier against the kit and signoff
+   :header-rows: 1
+   :widths: 14 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix and state
+     - Covered by
+   * - M1. The project reads the kit in another mode than the kit and signoff
+     - The gm/ID tables, the sizer and the study ran in ngspice's default
+       mode, the codes bench in hs, while the kit's init file and signoff
+       set hsa. At a bin edge (W 5 um, L 1 or 2 um) the default mode takes
+       the lower bin, whose pfet has impact ionization off. In hsa the
+       landed amplifier reads 81.9 dB of DC loop gain at ff_hot_hv, under
+       the 86 dB target.
+     - high
+     - Every ngspice run goes through hoytrim/spice.py, which writes the
+       kit's mode (set ngbehavior=hsa, set ng_nomodcheck) into the run's
+       .spiceinit and refuses a deck or init line that sets a mode. The
+       18 gm/ID tables were rebuilt in hsa on 2026-12-25 with a column of
+       the substrate current's conductance, gsub (largest change of the
+       pfet's drain conductance per ID, gds + gsub against the old gds,
+       +198 % at ff, -40 C, L 1 um, VDS 1.8 V; "gm/ID tables of nfet_01v8
+       and pfet_01v8", section 6). The codes bench, the switch sizer and
+       the weight bench run in hsa. In part: the amplifier is not yet
+       re-sized with gsub, and its study not yet re-run in hsa. Pending
+       row hoytrim:tia:sizer.
+     - tests/test_spice.py (the mode equals the kit's init file, every
+       run's .spiceinit holds it and ngspice's log reports hs a, a deck or
+       init line of another mode fails, no other file starts ngspice, no
+       template sets a mode). tests/test_gmid_table.py (every committed
+       table made in the kit's mode, a table of another mode or none
+       refused). tests/test_gmid_sweep.py,
+       test_drain_output_conductance_of_the_pmos_cascode: the tables'
+       gds + gsub at the PMOS cascode's point at ff_hot_hv, 14.366 nS, and
+       gsub, 2.583 nS, against a direct hsa run, 14.366 and 2.589 nS.
+   * - M2. A bare operating point of the block lands outside the rails
+     - An op of trimamp at tt without a nodeset of every amplifier node
+       ends at outp -0.95 V and 10.6 mA into vdd, without an error.
+     - high
+     - Open for the study. The weight bench (hoytrim/weight.py) sets a
+       nodeset of 23 amplifier nodes from the sizer's operating point and
+       refuses a state with any of them within 50 mV of a rail. Pending
+       row hoytrim:tia:sizer.
+     - tests/test_weight.py (a node 49 mV from a rail or at -0.95 V
+       refused, 51 mV passes; the block at tt in its state).
+   * - M3. The default tolerance moves a gain by 1.4e-3
+     - One Monte Carlo sample's op at tt read the 0.9 code 1.4e-3 off at
+       ngspice's default reltol.
+     - high
+     - The codes bench, the switch bench, the weight bench and rnet's
+       supply bench run reltol 1e-6 and vntol 1e-9. The codes bench was
+       re-run at the 13 corners so. The study is re-run at these
+       tolerances with the re-sized amplifier; the mc bench is not built
+       (pending row hoytrim:bench:mc). In part.
+     - tests/test_codes.py, test_deck_of_one_corner. make codes on
+       2026-12-25 ("Switches and sign multiplexer of trimamp", section 3).
+   * - M4. The block is too heavy for signoff's runs
+     - 2,802 transistor instances, 2,410 of them in the switch row; one
+       load in hsa took 26 s and 2.3 GB.
+     - high
+     - The switch row is sized by simulated R_on in hsa: each leg's gate
+       is one instance of its units' fingers (unit one finger of 5.9 um),
+       the multiplexer 7 fingers of 10 um. The block holds 242 transistor
+       instances (80 in the switch row, 12 in the multiplexer). One load
+       and op of the whole block at tt in hsa, with a nodeset of every
+       amplifier node, takes 1.2 to 1.9 s and 239 MB on one core, against
+       10.05 s and 2,342 MB for the netlists of commit 08e3829 in the same
+       bench (make weight, 2026-12-25). Fixed for the block; signoff's
+       stage minutes are in Table 6.
+     - tests/test_weight.py (the time file's reading, the targets just
+       past 5 s and 500 MB, the resident set against the kernel's own
+       count of the run). tests/test_netlist.py,
+       ``test_legs_keep_32_to_1_and_drivers_the_record_length``.
+   * - M5. The output common mode sits 16 mV off vcm at ss_cold_lv
+     - After a supply ramp both outputs settle at 0.8264 V with vcm at
+       0.81 V.
+     - medium
+     - Open. The weight bench reads 0.8263 V at ss_cold_lv. The sizer's
+       record and the study are to give the error at every corner.
+       Pending row hoytrim:tia:sizer.
+     - make supply, 2026-12-25 ("Switches and sign multiplexer of
+       trimamp", section 5).
+   * - M6. The bit drivers leak 95 uA at ff_hot_hv
+     - The drivers at L 0.15 um drew 95 uA of the block's 122 uA at
+       ff_hot_hv.
+     - high
+     - The switch sizer takes the shortest driver length off the kit's bin
+       edges whose drivers, simulated as drawn, draw at most 0.5 uA
+       together at every corner: L 0.35 um, 3.7 nA at ff_hot_hv (39.5 uA at
+       L 0.15 um). rnet draws at most 3.8 nA at the 13 corners with every
+       bit at 0 or at 1, and the whole block at most 28.95 uA (ff_hot_hv,
+       1.1 code), inside the plan's goal of 40 uA. Fixed.
+     - tests/test_switches.py (the driver length just past the limit in
+       both orders, the record's currents against a second run).
+       tests/test_codes.py,
+       ``test_supply_against_the_drivers_of_the_switch_record``. make codes
+       and make supply, 2026-12-25.
+   * - S1 to S4, D1 to D3. The start-up comparison and the DNL judge
+     - A latch through spice3 gmin stepping passes, a ramp still moving
+       passes, the DNL command exits 0 on a non-monotonic design, and
+       figures print too few decimals.
+     - high
+     - Open, the repair after the amplifier's re-sizing.
+     - None yet.
+   * - ngspice ran each circuit twice
+     - spicelib starts ngspice with -r, and in batch mode ngspice then
+       runs the deck's circuit once more after the control block, an op
+       of the whole deck that doubled the cost of a load and op and was
+       never read.
+     - low
+     - Every control block ends in quit, and hoytrim/spice.py refuses a
+       deck whose control block does not. Fixed.
+     - tests/test_spice.py (a control block without quit or .endc fails;
+       the log holds no second analysis).

@@ -15,6 +15,7 @@ from hoytrim.checks import dnl
 from hoytrim.kit import Kit, KitError, corners as kit_corners
 
 TEMPLATE = "benches/codes.sp.j2"
+SUPPLY_TEMPLATE = "benches/rnet_supply.sp.j2"
 RAW      = "codes.raw"
 CELLS    = ROOT / "build" / "cells"
 RUNS     = ROOT / "build" / "runs" / "codes"
@@ -26,6 +27,10 @@ CELL_FILES = ("rarray", "switches", "mux", "rnet")
 BIT_NAMES  = [f"b{i}" for i in range(dnl.BITS)]
 PORTS      = ["inp", "inn", "vgp", "vgn", "fbp", "fbn", "vcm", *BIT_NAMES, "vdd", "vss"]
 
+# supply bench
+SIGNALS   = ("inp", "inn", "vgp", "vgn", "fbp", "fbn")
+PRINTED   = re.compile(r"^(\S+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
 # bench
 VD        = 0.05                     # V, differential input, +-25 mV about vcm
 STEP      = 1e-3                     # V, step of the outputs' sweep about the start
@@ -33,7 +38,6 @@ START     = (0.9, 1.1)               # gains where the 0.9 and 1.1 codes start t
 CODE_TOL  = 1e-6                     # code read back from the bit nodes
 ALL       = tuple(range(dnl.CODES))
 
-NOOPITER  = -35.0                    # C, corners at or below go straight to gmin stepping
 REACH_MAX = 1.0                      # Newton step to the zero current, in STEPs, at most
 BEND_TOL  = 1e-6                     # V, middle point off the outer two's line, both sides, at most
 
@@ -129,7 +133,7 @@ def render(corner, kit, cells, codes=ALL, cells_about=None):
     return netlist.env().get_template(TEMPLATE).render(
         corner=corner, model_lines=model_lines, cells=[str(p) for p in paths],
         cells_about=cells_about or str(Path(cells)), codes=[(k, start_gain(k)) for k in codes],
-        bits=dnl.BITS, vcm=corner.vdd / 2, vd=VD, step=STEP, noopiter=corner.temp <= NOOPITER,
+        bits=dnl.BITS, vcm=corner.vdd / 2, vd=VD, step=STEP,
         readback=readback, raw=RAW,
         rnet_nodes=[nodes.get(p, p) for p in PORTS])
 
@@ -234,6 +238,59 @@ def deviation(gains, predicted):
 
 
 # ======================================================================
+# Supply current
+# ======================================================================
+def render_supply(corner, kit, cells, cells_about=None):
+    """The deck of rnet's supply current at a corner, every bit at 0 and then at 1."""
+    paths = cell_paths(cells)
+    try:
+        model_lines = kit.corner_lines(corner)
+    except KitError as err:
+        raise CodesError(str(err)) from None
+    return netlist.env().get_template(SUPPLY_TEMPLATE).render(
+        corner=corner, model_lines=model_lines, cells=[str(p) for p in paths],
+        cells_about=cells_about or str(Path(cells)), signals=SIGNALS, bits=dnl.BITS, ports=PORTS)
+
+
+def read_supply(path):
+    """Current into vdd (A) with every bit at 0 and at 1, from a supply run's log."""
+    path = Path(path)
+    if not path.is_file():
+        raise CodesError(f"{path}: the supply run's log not written")
+    found = {}
+    for m in PRINTED.finditer(path.read_text(errors="replace")):
+        name = m.group(1).split(".")[-1]
+        if name in found:
+            raise CodesError(f"{path}: {name} printed twice")
+        found[name] = float(m.group(2))
+    missing = [n for n in ("idd_low", "idd_high") if n not in found]
+    if missing:
+        raise CodesError(f"{path}: the run printed no {', '.join(missing)}")
+    return found["idd_low"], found["idd_high"]
+
+
+def run_supply(corner, kit, cells, folder, cells_about=None):
+    try:
+        spice.run(folder, render_supply(corner, kit, cells, cells_about))
+    except spice.SpiceError as err:
+        raise CodesError(f"{corner.name}: {err}") from None
+    return read_supply(Path(folder) / spice.LOG)
+
+
+def supply_table(corners, currents, predicted):
+    """Rows of rnet's supply current at each corner. currents: corner name ->
+    (bits at 0, bits at 1) in A; predicted: corner name -> the switch
+    record's driver current in A."""
+    lines = [f"{'corner':12} {'bits 0 uA':>10} {'bits 1 uA':>10} {'drivers uA':>10}"]
+    for c in corners:
+        low, high = currents[c.name]
+        lines.append(f"{c.name:12} {low * 1e6:10.5f} {high * 1e6:10.5f} {predicted[c.name] * 1e6:10.5f}")
+    worst = max(corners, key=lambda c: max(currents[c.name]))
+    lines.append(f"largest {max(currents[worst.name]) * 1e6:.5f} uA at {worst.name}")
+    return lines
+
+
+# ======================================================================
 # Prediction of the nodal solution
 # ======================================================================
 def code_terms(code):
@@ -285,13 +342,15 @@ def leg_scale(path=SWITCHES):
 
 
 def switch_predictions(path=SWITCHES):
-    """R_on of b0 and of the multiplexer by corner, from the switches' design record."""
+    """R_on of b0 and of the multiplexer and the drivers' static current (A) by
+    corner, from the switches' design record."""
     path = Path(path)
     if not path.is_file():
         raise CodesError(f"switch record not found: {path}")
     try:
         rows = json.loads(path.read_text())["predicted"]["corners"]
-        return {r["corner"]: {"r_on_b0": float(r["r_on_b0_ohm"]), "r_mux": float(r["r_mux_ohm"])}
+        return {r["corner"]: {"r_on_b0": float(r["r_on_b0_ohm"]), "r_mux": float(r["r_mux_ohm"]),
+                              "drivers": float(r["driver_static_current_ua"]) * 1e-6}
                 for r in rows}
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as err:
         raise CodesError(f"switch record {path}: no R_on by corner ({err!r})") from None
@@ -354,6 +413,11 @@ def main(argv=None):
                      for c in chosen}
         outcomes = study(chosen, args.jobs, args.cells, args.out, kit, args.from_raw)
         lines = table(outcomes, predicted)
+        if not args.from_raw:
+            currents = dict(spice.pool_map(
+                lambda c: (c.name, run_supply(c, kit, args.cells, Path(args.out) / "supply" / c.name)),
+                chosen, min(args.jobs, JOBS)))
+            supply = supply_table(chosen, currents, {c.name: on[c.name]["drivers"] for c in chosen})
     except (CodesError, KitError, ladder.RecordError, dnl.DnlError) as err:
         print(f"codes: {err}", file=sys.stderr)
         return 1
@@ -364,6 +428,9 @@ def main(argv=None):
     else:
         lines.append(f"{len(outcomes)} corners in {wall:.0f} s wall time, at most "
                      f"{min(args.jobs, JOBS, spice.nproc())} runs at once")
+    if not args.from_raw:
+        lines += ["", "supply current of rnet, every bit at 0 and at 1, and the switch record's drivers"]
+        lines += supply
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     cmd = "python -m hoytrim.codes " + " ".join(argv if argv is not None else sys.argv[1:])

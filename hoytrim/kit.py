@@ -10,6 +10,11 @@ from pathlib import Path
 
 from hoytrim import ROOT
 
+# The kit's own simulator mode, as its ngspice init file and signoff set it.
+# Every run reads the kit so: a device drawn on a bin edge (W 5 um, L 1 or
+# 2 um) takes another bin in another mode.
+KIT_MODE = ("set ngbehavior=hsa", "set ng_nomodcheck")
+
 KITS   = ("sky130A",)
 LIMITS = ROOT / "signoff" / "trimamp.limits.toml"     # source of every corner
 
@@ -234,6 +239,26 @@ class Kit:
         """Model lines of a process with typical resistors and capacitors."""
         typical = Corner(name=process, process=process, vdd=0.0, temp=27.0)
         return self.corner_lines(typical, mismatch)
+
+    def fet_bins(self):
+        """Width and length edges (um) of the bins of nfet_01v8 and pfet_01v8.
+
+        A device drawn on an edge reads the bin above it in the kit's mode,
+        so a sizer keeps its widths and lengths off these values."""
+        path = self.models.parent / "continuous" / "models_fet.spice"
+        if not path.is_file():
+            raise KitError(f"kit file not found: {path}")
+        pattern = (r"\.model (?:nshort|pshort)_model\.\d+ [np]mos\s*\n\+ level = 54 lmin = (\S+) "
+                   r"lmax = (\S+) wmin = (\S+)\s*\n\+ wmax = (\S+)")
+        rows = re.findall(pattern, path.read_text())
+        if not rows:
+            raise KitError(f"kit file {path} holds no bins of nshort_model or pshort_model")
+        try:
+            l_edges = sorted({round(float(x) * 1e6, 6) for row in rows for x in row[:2]})
+            w_edges = sorted({round(float(x) * 1e6, 6) for row in rows for x in row[2:]})
+        except ValueError:
+            raise KitError(f"kit file {path}: a bin edge is not a number") from None
+        return w_edges, l_edges
 
     def xhigh_po_card(self):
         """The numbers of res_xhigh_po's model card."""

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import jinja2
 
-from hoytrim import ROOT, ladder, switches
-from hoytrim.kit import Kit
+from hoytrim import ROOT, ladder
+from hoytrim.gmid.table import GRID
+from hoytrim.kit import Kit, KitError
 
 TEMPLATES = ROOT / "templates"
 
@@ -44,10 +45,6 @@ def render_rarray(rec, record_name="design/ladder.json"):
         model=Kit.xhigh_po(rec.w), dummies=dummies)
 
 
-def _gate(name, a, b, n_gate, p_gate):
-    return {"name": name, "a": a, "b": b, "n_gate": n_gate, "p_gate": p_gate}
-
-
 def switch_ports():
     """Ports of the switch row, in the order of its subcircuit."""
     out = []
@@ -56,37 +53,46 @@ def switch_ports():
     return out + ["vgp", "vgn", "vcm"] + [f"b{i}" for i in range(ladder.BITS)] + ["vdd", "vss"]
 
 
+def _gate(name, a, b, n_gate, p_gate, gate):
+    return {"name": name, "a": a, "b": b, "n_gate": n_gate, "p_gate": p_gate,
+            "fingers": gate.fingers, "w": _um(gate.fingers * gate.w), "l": gate.l}
+
+
+def _um(x):
+    """A width in um as the netlist writes it, on the 5 nm grid."""
+    return f"{round(x / 0.005) * 0.005:.3f}".rstrip("0").rstrip(".")
+
+
+def _drivers(sw, bits):
+    return [{"name": b, "fingers": sw.drivers[b], "wn": _um(sw.drivers[b] * sw.driver.w),
+             "wp": _um(sw.drivers[b] * sw.driver_wp)} for b in bits]
+
+
 def render_switches(sw, record_name="design/switches.json"):
     legs = []
     for s, bus in (("a", "vgp"), ("b", "vgn")):
         for i in range(ladder.BITS - 1, -1, -1):
-            end, bit, gates = f"l{s}{i}", f"b{i}", []
-            for u in range(sw.legs[bit]):
-                for k in range(sw.unit.instances):
-                    gates.append(_gate(f"{s}{i}_{u}_{k}bus", end, bus, f"{bit}_t", f"{bit}_c"))
-                    gates.append(_gate(f"{s}{i}_{u}_{k}vcm", end, "vcm", f"{bit}_c", f"{bit}_t"))
+            end, bit, gate = f"l{s}{i}", f"b{i}", sw.leg(f"b{i}")
+            gates = [_gate(f"{s}{i}bus", end, bus, f"{bit}_t", f"{bit}_c", gate),
+                     _gate(f"{s}{i}vcm", end, "vcm", f"{bit}_c", f"{bit}_t", gate)]
             legs.append({"about": f"leg {bit} of side {s}: {sw.legs[bit]} units", "gates": gates})
         for leg, end, to in (("half", f"l{s}h", bus), ("termination", f"l{s}t", "vcm")):
-            gates = [_gate(f"{s}{leg[0]}_{u}_{k}", end, to, "vdd", "vss")
-                     for u in range(sw.legs[leg]) for k in range(sw.unit.instances)]
+            gates = [_gate(f"{s}{leg[0]}", end, to, "vdd", "vss", sw.leg(leg))]
             legs.append({"about": f"{leg} of side {s}: {sw.legs[leg]} always-on units to {to}",
                          "gates": gates})
-    drivers = [{"name": f"b{i}", "instances": sw.drivers[f"b{i}"]} for i in range(ladder.BITS)]
     return env().get_template("cells/switches.spice.j2").render(
-        record_name=record_name, ports=switch_ports(), drivers=drivers, legs=legs,
-        unit={"instances": sw.unit.instances, "w_um": switches.WIDTH, "l_um": sw.unit.l},
-        nfet=Kit.nfet, pfet=Kit.pfet, w=switches.WIDTH, l_driver=switches.L_DRIVER)
+        record_name=record_name, ports=switch_ports(), drivers=_drivers(sw, [f"b{i}" for i in range(ladder.BITS)]),
+        legs=legs, unit=sw.unit, nfet=Kit.nfet, pfet=Kit.pfet, l_driver=sw.driver.l)
 
 
 def render_mux(sw, record_name="design/switches.json"):
-    gates = [dict(_gate("pa", "inp", "ka", "b6_c", "b6_t"), about="inp to ka, closed at b6 = 0"),
-             dict(_gate("nb", "inn", "kb", "b6_c", "b6_t"), about="inn to kb, closed at b6 = 0"),
-             dict(_gate("pb", "inp", "kb", "b6_t", "b6_c"), about="inp to kb, closed at b6 = 1"),
-             dict(_gate("na", "inn", "ka", "b6_t", "b6_c"), about="inn to ka, closed at b6 = 1")]
+    gates = [dict(_gate("pa", "inp", "ka", "b6_c", "b6_t", sw.mux), about="inp to ka, closed at b6 = 0"),
+             dict(_gate("nb", "inn", "kb", "b6_c", "b6_t", sw.mux), about="inn to kb, closed at b6 = 0"),
+             dict(_gate("pb", "inp", "kb", "b6_t", "b6_c", sw.mux), about="inp to kb, closed at b6 = 1"),
+             dict(_gate("na", "inn", "ka", "b6_t", "b6_c", sw.mux), about="inn to ka, closed at b6 = 1")]
     return env().get_template("cells/mux.spice.j2").render(
-        record_name=record_name, gates=gates, driver={"instances": sw.drivers["b6"]},
-        mux={"instances": sw.mux.instances, "w_um": switches.WIDTH, "l_um": sw.mux.l},
-        nfet=Kit.nfet, pfet=Kit.pfet, w=switches.WIDTH, l_driver=switches.L_DRIVER)
+        record_name=record_name, gates=gates, driver=_drivers(sw, ["b6"])[0], mux=sw.mux,
+        nfet=Kit.nfet, pfet=Kit.pfet, l_driver=sw.driver.l)
 
 
 def render_rnet(record_name="design/ladder.json and design/switches.json"):
@@ -98,7 +104,7 @@ def render_rnet(record_name="design/ladder.json and design/switches.json"):
 
 
 def _amplifier(data, rec):
-    return {"width": switches.WIDTH, "resistor": Kit.xhigh_po(rec.w), "unit_l": rec.l,
+    return {"width": GRID.width, "resistor": Kit.xhigh_po(rec.w), "unit_l": rec.l,
             "r": data["resistors"]}
 
 
@@ -122,10 +128,10 @@ def render_trimamp(data, record_name="design/tia.json"):
 # ======================================================================
 def main(argv=None):
     import argparse
-    from hoytrim import tia
+    from hoytrim import switches, tia
     ap = argparse.ArgumentParser(description="render the cells' netlists from a design record")
     ap.add_argument("--record", default=str(ladder.RECORD))
-    ap.add_argument("--switches", default=str(switches.RECORD))
+    ap.add_argument("--switches", default="design/switches.json")
     ap.add_argument("--tia", default="design/tia.json")
     ap.add_argument("--out", default="build/cells")
     args = ap.parse_args(argv)
@@ -144,7 +150,7 @@ def main(argv=None):
         texts.update({"ota": render_ota(amp, rec, name(args.tia)),
                       "cmfb": render_cmfb(amp, rec, name(args.tia)),
                       "trimamp": render_trimamp(amp, name(args.tia))})
-    except (ladder.RecordError, switches.SwitchError, tia.TiaError) as err:
+    except (ladder.RecordError, switches.SwitchError, tia.TiaError, KitError) as err:
         print(f"netlist: {err}", file=sys.stderr)
         return 1
     out = Path(args.out)

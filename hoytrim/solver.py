@@ -237,6 +237,7 @@ class Model:
         self.r_mux = r_mux
         self.r_on_ratio = r_on_ratio
         self.loop_db = None              # corner name -> DC loop gain in dB; None: the target
+        self.mux_fingers = None          # fingers of the sized multiplexer
         for name, table in (("r_mux", r_mux), ("r_on_ratio", r_on_ratio)):
             if table is not None and set(table) != {c.name for c in corners}:
                 raise SolverError(f"{name} must name every corner, not {', '.join(sorted(table))}")
@@ -250,23 +251,27 @@ class Model:
         self._sides = {}
 
     @classmethod
-    def load(cls, inputs=INPUTS, limits=LIMITS, kit=None, size_mux=True):
+    def load(cls, inputs=INPUTS, limits=LIMITS, kit=None, size_mux=True, runs=switches.RUNS):
         """The model of the inputs; with size_mux the multiplexer is sized for
-        r_mux_ohm at its worst corner and its R_on taken at every corner."""
+        r_mux_ohm at its worst corner by ngspice runs in runs, and its R_on
+        taken at every corner."""
         kit = kit or Kit()
         inp, corners = load_inputs(inputs), kit_corners(limits)
-        r_mux = None
+        r_mux, mux_fingers = None, None
         if size_mux:
             try:
-                gate = switches.size_mux(corners, inp.r_mux)
-                r_mux = {c.name: switches.r_mux(c, gate.instances, gate.l) for c in corners}
+                mux_fingers, r_mux = switches.size_mux(corners, inp.r_mux, runs=runs, kit=kit)
             except switches.SwitchError as err:
                 raise SolverError(str(err)) from None
-        return cls(inp, load_limits(limits), corners, kit.xhigh_po_card(), r_mux=r_mux)
+        model = cls(inp, load_limits(limits), corners, kit.xhigh_po_card(), r_mux=r_mux)
+        model.mux_fingers = mux_fingers
+        return model
 
     def with_switches(self, r_on_ratio):
         """The same model with R_on(b0) / R_U of sized switches at every corner."""
-        return Model(self.inputs, self.limits, self.corners, self.card, self.r_mux, r_on_ratio)
+        model = Model(self.inputs, self.limits, self.corners, self.card, self.r_mux, r_on_ratio)
+        model.mux_fingers = self.mux_fingers
+        return model
 
     # trim of the end codes about f/n, and the centre f/n
     @property
@@ -651,41 +656,50 @@ def ranked(figures):
 # ======================================================================
 # Switches of the chosen network
 # ======================================================================
-def size_switches(model, fig):
-    """Unit and multiplexer gates for the chosen candidate, and its figures with them."""
+def size_switches(model, fig, runs=switches.RUNS, kit=None):
+    """Unit finger, multiplexer and drivers for the chosen candidate, by ngspice
+    runs in runs, and the candidate's figures with them."""
+    if model.mux_fingers is None:
+        raise SolverError("the model has no sized multiplexer (Model.load with size_mux)")
+    kit = kit or Kit()
     c = fig.candidate
     r_u = {x.name: model.r_u(c.w, c.l, x) for x in model.corners}
-    unit, ratio = switches.size_unit(model.corners, r_u)
-    mux = switches.size_mux(model.corners, model.inputs.r_mux)
-    table = switches.predictions(model.corners, unit, mux, r_u)
+    unit_w, ratio, worst = switches.size_unit(model.corners, r_u, runs=runs, kit=kit)
+    fingers = switches.driver_fingers(1, model.mux_fingers)
+    driver_l, leakage = switches.size_drivers(model.corners, fingers, runs=runs, kit=kit)
+    table = switches.predictions(model.corners, unit_w, model.mux_fingers, r_u, runs=runs, kit=kit)
     figures = model.with_switches({row["corner"]: row["r_on_b0_per_r_u"] for row in table}).evaluate(c)
     if not figures.passes:
         raise SolverError("the chosen network fails with its sized switches: " + "; ".join(figures.reasons))
-    return {"unit": unit, "mux": mux, "ratio": ratio, "table": table, "figures": figures}
+    return {"unit_w": unit_w, "ratio": ratio, "worst": worst, "fingers": fingers, "driver_l": driver_l,
+            "leakage": leakage, "table": table, "figures": figures}
 
 
 def switch_record(model, sized):
     """The design record of the switches, as a JSON-ready dict."""
-    unit, mux = sized["unit"], sized["mux"]
     return {
         "generated": ("by hoytrim's ladder solver (hoytrim/solver.py, hoytrim/switches.py, make size) "
-                      "from the gm/ID tables, design/ladder.inputs.toml and design/ladder.json; do not edit"),
-        "about": ("Transmission gates of trimamp. A unit is `instances` nfet_01v8 and as many pfet_01v8 "
-                  "of w_um by l_um, each gate with its complement; every leg has as many units as "
-                  "leg_units gives, one gate to the select bus and one to vcm, and the half-LSB leg "
-                  "and the termination one always-on unit each. R_on from the tables at VDS = 0; "
-                  "the unit's ends at vdd/2, the multiplexer's the mean of its R_on with its ends "
-                  "25 mV above and below vdd/2, where the dc bench's inputs sit."),
-        "unit": {"instances": unit.instances, "w_um": switches.WIDTH, "l_um": unit.l},
+                      "from ngspice runs of the kit in its own mode, design/ladder.inputs.toml and "
+                      "design/ladder.json; do not edit"),
+        "about": ("Transmission gates of trimamp. A unit is one nfet_01v8 and one pfet_01v8 finger of "
+                  "w_um by l_um; each leg's gate is one instance of its units' fingers (nf), one gate to "
+                  "the select bus and one to vcm, and the half-LSB leg and the termination one always-on "
+                  "unit each. The multiplexer's gates are fingers of their own width. Each bit's driver "
+                  "is two inverters of its fingers. R_on is simulated at VDS = 0 with 0.5 mV across the "
+                  "gate; a leg's ends at vdd/2, the multiplexer's the mean of its R_on with its ends "
+                  "25 mV above and below vdd/2, where the dc bench's inputs sit. The drivers' static "
+                  "current is every driver's together, the same at every code."),
+        "unit": {"fingers": 1, "w_um": sized["unit_w"], "l_um": switches.L_GATE},
         "leg_units": dict(switches.LEG_UNITS),
-        "mux": {"instances": mux.instances, "w_um": switches.WIDTH, "l_um": mux.l,
+        "mux": {"fingers": model.mux_fingers, "w_um": switches.MUX_WIDTH, "l_um": switches.L_GATE,
                 "r_max_ohm": model.inputs.r_mux},
-        "drivers": switches.driver_instances({"unit": {"instances": unit.instances},
-                                              "leg_units": switches.LEG_UNITS,
-                                              "mux": {"instances": mux.instances}}),
-        "targets": {"r_on_b0_per_r_u": [0.2, 0.3333]},
-        "predicted": {"worst_r_on_b0_per_r_u": _round(sized["ratio"]),
-                      "corners": [{k: (_round(v) if isinstance(v, float) else v) for k, v in row.items()}
+        "drivers": {"l_um": sized["driver_l"], "nfet_w_um": switches.DRIVER_NFET_W,
+                    "pfet_w_um": switches.DRIVER_PFET_W, "fingers": sized["fingers"]},
+        "targets": {"r_on_b0_per_r_u": [0.2, 0.3333], "driver_static_current_max_ua":
+                    switches.DRIVER_LEAKAGE * 1e6},
+        "predicted": {"worst_r_on_b0_per_r_u": _round(sized["ratio"]), "worst_corner": sized["worst"],
+                      "corners": [{**{k: (_round(v) if isinstance(v, float) else v) for k, v in row.items()},
+                                   "driver_static_current_ua": _round(sized["leakage"][row["corner"]] * 1e6)}
                                   for row in sized["table"]]},
     }
 
@@ -757,9 +771,10 @@ def main(argv=None):
         print(f"solver: {err}", file=sys.stderr)
         return 1
     worst, corner, end = sized["figures"].worst_budget()
-    print(f"solver: switch unit {sized['unit'].instances} x {switches.WIDTH:g} um at L {sized['unit'].l:g} um, "
-          f"R_on(b0) / R_U {sized['ratio']:.3f} at its worst corner; multiplexer "
-          f"{sized['mux'].instances} x {switches.WIDTH:g} um; budget with them {worst:.6f} at {corner}")
+    print(f"solver: switch unit one finger of {sized['unit_w']:g} um at L {switches.L_GATE:g} um, "
+          f"R_on(b0) / R_U {sized['ratio']:.3f} at {sized['worst']}; multiplexer "
+          f"{model.mux_fingers} fingers of {switches.MUX_WIDTH:g} um; drivers at L {sized['driver_l']:g} um; "
+          f"budget with them {worst:.6f} at {corner}")
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     data = record(model, best, box)

@@ -12,19 +12,19 @@ from spicelib import RawRead
 from spicelib.raw.raw_classes import SpiceReadException
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
+from hoytrim.kit import KIT_MODE
+
 DECK = "deck.sp"
 LOG  = "deck.log"          # ngspice's own output (-o)
 OUT  = "deck.exe.log"      # what ngspice wrote to stdout and stderr
+TIME = "deck.time"         # /usr/bin/time -v of a timed run
+TIME_EXE = "/usr/bin/time"
 
 
 class SpiceError(Exception):
     """An ngspice run that did not finish, or a raw file that cannot be read."""
 
 
-# The kit's own simulator mode, as its ngspice init file and signoff set it.
-# Every run reads the kit so: a device drawn on a bin edge (W 5 um, L 1 or
-# 2 um) takes another bin in another mode.
-KIT_MODE = ("set ngbehavior=hsa", "set ng_nomodcheck")
 
 
 # spicelib passes -D ngbehavior=kiltpsa unless told otherwise. Pass nothing,
@@ -75,12 +75,13 @@ def check_quit(deck):
                          "the circuit once more after it")
 
 
-def run(folder, deck, init=()):
+def run(folder, deck, init=(), timed=False):
     """Write the deck into its own folder and run ngspice there on one thread.
 
     init: further lines for the run's .spiceinit, which may not set the mode
-    (KIT_MODE). Returns the folder; the deck writes its results there as raw
-    files."""
+    (KIT_MODE). timed: run ngspice under /usr/bin/time -v, which writes
+    TIME in the folder. Returns the folder; the deck writes its results
+    there as raw files."""
     for line in init:
         if re.search(r"ngbehavior|ng_nomodcheck", line, re.I):
             raise SpiceError(f"init line '{line}' sets the simulator mode; every run reads the kit "
@@ -91,7 +92,7 @@ def run(folder, deck, init=()):
     check_quit(deck)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    for old in [DECK, LOG, OUT, *(p.name for p in folder.glob("*.raw"))]:
+    for old in [DECK, LOG, OUT, TIME, *(p.name for p in folder.glob("*.raw"))]:
         (folder / old).unlink(missing_ok=True)
     (folder / DECK).write_text(deck)
     (folder / ".spiceinit").write_text("\n".join(["* the kit's mode, one thread per run", *KIT_MODE,
@@ -99,8 +100,15 @@ def run(folder, deck, init=()):
 
     # spicelib starts ngspice with this process's environment
     os.environ["OMP_NUM_THREADS"] = "1"
-    Ngspice.create_from(ngspice())
-    code = Ngspice.run(folder / DECK, cwd=folder, timeout=None, exe_log=True)
+    simulator = Ngspice
+    if timed:
+        if not os.access(TIME_EXE, os.X_OK):
+            raise SpiceError(f"{TIME_EXE} not found: a timed run needs GNU time (apt package time)")
+        simulator = type("TimedNgspice", (Ngspice,), {})
+        simulator.create_from(f"{TIME_EXE} -v -o {folder / TIME} {ngspice()}")
+    else:
+        simulator.create_from(ngspice())
+    code = simulator.run(folder / DECK, cwd=folder, timeout=None, exe_log=True)
     if code != 0:
         raise SpiceError(f"{folder}: ngspice ended with code {code}:\n{tail(folder / LOG)}\n"
                          f"{tail(folder / OUT)}")

@@ -421,7 +421,7 @@ class Sizer:
             t = model.tables[kind]
             closed = t.at(unit["l_um"], on, 0.05, 0.0 if kind == "nfet" else corner.vdd - vcm)["cgg_w"]
             opened = t.at(unit["l_um"], 0.0, vcm, 0.0)["cgd_w"]
-            total += (closed + opened) * unit["w_um"] * unit["instances"]
+            total += (closed + opened) * unit["w_um"] * unit["fingers"]
         return units * total * 1e-15
 
     def network(self, corner, c_fb):

@@ -13,6 +13,7 @@ import pytest
 import hoytrim  # noqa: F401
 import numpy as np
 
+from hoytrim import spice
 from hoytrim.gmid.table import COLUMNS, Grid, format_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,6 +51,7 @@ def record_file(tmp_path):
 # ======================================================================
 # gm/ID tables
 # ======================================================================
+MODE  = ", ".join(spice.KIT_MODE)
 SMALL = Grid(width=5.0, lengths=(0.5, 1.0, 2.0, 4.0), vgs_step=0.05, vgs_max=0.15,
              vds=(0.1, 0.3, 0.6, 0.9), vsb=(0.0, 0.2, 0.4, 0.6))
 
@@ -61,11 +63,12 @@ def small_data(grid=SMALL):
     data[..., 0] = 1e-8 * np.exp(20 * vgs) / l * (1 + 0.05 * vds) * np.exp(-vsb)
     data[..., 1] = 20.0 - 10 * vgs
     data[..., 2] = 0.1 / l + 0.01 * vds
-    data[..., 3] = 0.5 + 0.1 * vsb
-    data[..., 4] = 0.05 + 0.1 * vgs
-    data[..., 5] = 2.0 + vgs
-    data[..., 6] = 1.5 + vgs
-    data[..., 7] = 0.25 + 0 * vgs
+    data[..., 3] = 1e-4 * np.exp(-2.0 / vds)
+    data[..., 4] = 0.5 + 0.1 * vsb
+    data[..., 5] = 0.05 + 0.1 * vgs
+    data[..., 6] = 2.0 + vgs
+    data[..., 7] = 1.5 + vgs
+    data[..., 8] = 0.25 + 0 * vgs
     return data
 
 
@@ -73,7 +76,7 @@ def small_data(grid=SMALL):
 def small_table(tmp_path):
     """A small table written by format_table; returns its path."""
     path = tmp_path / "nfet_01v8_tt_27.tsv"
-    path.write_text(format_table(small_data(), "nfet_01v8", "tt", 27.0, "sky130A", SMALL))
+    path.write_text(format_table(small_data(), "nfet_01v8", "tt", 27.0, "sky130A", SMALL, MODE))
     return path
 
 

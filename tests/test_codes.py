@@ -115,16 +115,16 @@ def test_carry_dnl_of_the_design_sits_near_zero(short, name):
 
 
 def test_multiplexer_shift_on_paper(rec, runs, cells, short):
-    # At ss_cold_lv, where the multiplexer is worst: 25 instances, R_on
-    # 1,942 ohm as the gain sees it (the switch record), k + 1 = 59.5 and
-    # R_U = 26,000 ohm (the kit's card at res high, flat over temperature):
-    #   0.1 x 1942 / (59.5 x 26000) = 1.26e-4 below gain_high.
+    # At ss_cold_lv, where the multiplexer is worst: 7 fingers of 10 um, R_on
+    # 1,835 ohm as the gain sees it (the switch record), k + 1 = 59.5 and
+    # R_U = 25,800 ohm (the kit's card at res high, flat over temperature):
+    #   0.1 x 1835 / (59.5 x 25800) = 1.195e-4 below gain_high.
     # The bench gives the shift as gain_high with the multiplexer against
     # gain_high with its gates shorted by 0 V sources.
     name = "ss_cold_lv"
     terms = _terms(rec, name)
     paper = 0.1 * terms.r_mux / ((rec.k + 1) * terms.r_u)
-    assert paper == pytest.approx(1.26e-4, rel=0.02)
+    assert paper == pytest.approx(1.195e-4, rel=0.02)
 
     shorted = runs / "cells_mux_shorted"
     shutil.copytree(cells, shorted)
@@ -358,7 +358,7 @@ def test_nullor_on_a_network_of_plain_resistors(tmp_path):
 
 def test_deck_of_one_corner(cells):
     deck = codes.render(CORNERS["ss_cold_lv"], Kit(), cells, (63, 127))
-    assert ".option klu noopiter\n" in deck
+    assert ".option klu reltol=1e-6 vntol=1e-9\n" in deck and "noopiter" not in deck
     assert deck.count("\ndc vstep -0.001 0.001 0.001\n") == 2
     assert deck.count("\ndestroy all\n") == 2
     assert deck.index("* code 63") < deck.index("* code 127")
@@ -371,6 +371,57 @@ def test_deck_of_one_corner(cells):
     assert all(f"alter vb{i} = 1.62\n" in last for i in range(7))
     assert "alter vb6 = 0\n" in first
     assert "alter vstartn = 0.7825\n" in first and "alter vstartp = 0.8375\n" in first
-    # at 27 C Newton runs first
+    # every corner the same options
     warm = codes.render(CORNERS["tt"], Kit(), cells, (63,))
-    assert ".option klu\n" in warm and "noopiter" not in warm
+    assert ".option klu reltol=1e-6 vntol=1e-9\n" in warm and "noopiter" not in warm
+
+
+# ======================================================================
+# Supply current of rnet
+# ======================================================================
+SUPPLY_LOG = "Circuit: * rnet_supply\nidd_low = {low}\nidd_high = {high}\nngspice-45 done\n"
+
+
+def test_supply_read_from_its_log(tmp_path):
+    path = tmp_path / "deck.log"
+    path.write_text(SUPPLY_LOG.format(low="3.7e-09", high="3.8e-09"))
+    assert codes.read_supply(path) == (3.7e-09, 3.8e-09)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("Circuit: * rnet_supply\nidd_low = 3.7e-09\n", "printed no idd_high"),
+    ("idd_low = 3.7e-09\nidd_high = 3.8e-09\nidd_high = 3.9e-09\n", "printed twice"),
+    ("idd_low = 3.7e-09\nidd_high = nan\n", "printed no idd_high"),
+    ("", "printed no idd_low, idd_high"),
+])
+def test_supply_log_garbled_or_short_fails(tmp_path, text, says):
+    path = tmp_path / "deck.log"
+    path.write_text(text)
+    with pytest.raises(CodesError, match=says):
+        codes.read_supply(path)
+
+
+def test_supply_log_missing_fails(tmp_path):
+    with pytest.raises(CodesError, match="log not written"):
+        codes.read_supply(tmp_path / "deck.log")
+
+
+def test_supply_table_names_the_largest_in_both_orders():
+    chosen = [CORNERS["tt"], CORNERS["ff_hot_hv"]]
+    currents = {"tt": (1e-10, 2e-10), "ff_hot_hv": (4e-9, 3e-9)}
+    drivers = {"tt": 5e-11, "ff_hot_hv": 3.7e-9}
+    assert codes.supply_table(chosen, currents, drivers)[-1] == "largest 0.00400 uA at ff_hot_hv"
+    assert codes.supply_table(chosen[::-1], currents, drivers)[-1] == "largest 0.00400 uA at ff_hot_hv"
+    currents = {"tt": (5e-9, 2e-10), "ff_hot_hv": (4e-9, 3e-9)}
+    assert codes.supply_table(chosen, currents, drivers)[-1] == "largest 0.00500 uA at tt"
+
+
+def test_supply_against_the_drivers_of_the_switch_record(runs, cells):
+    # At ff_hot_hv the bit drivers draw nearly all of rnet's supply, and the
+    # switch sizer simulated them apart from rnet, so the two runs must agree;
+    # the rest is the switches' junction leakage, a few percent there.
+    corner = CORNERS["ff_hot_hv"]
+    low, high = codes.run_supply(corner, Kit(), cells, runs / "supply")
+    drivers = codes.switch_predictions()[corner.name]["drivers"]
+    for current in (low, high):
+        assert drivers <= current <= 1.1 * drivers

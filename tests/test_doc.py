@@ -27,17 +27,20 @@ def test_review_table_renders_without_a_warning():
     tree, errors = _render(REVIEW.read_text())
     assert errors == ""
     tables = list(tree.findall(docutils.nodes.table))
-    assert len(tables) == 6
+    assert len(tables) == 7
     assert _first_cells(tables[0]) == [f"R{i}" for i in range(1, 11)]
     assert _first_cells(tables[1]) == ["Case 1"]
     assert _first_cells(tables[2]) == [f"E{i}" for i in range(1, 6)]
     assert _first_cells(tables[3]) == [f"L{i}" for i in range(1, 9)]
     assert _first_cells(tables[4]) == [f"T{i}" for i in range(1, 4)]
+    assert _first_cells(tables[6]) == [f"M{i}" for i in range(1, 7)] + [
+        "S1 to S4, D1 to D3", "ngspice ran each circuit twice"]
 
 
 def test_every_finding_has_a_severity_of_three_grades():
     tree, _ = _render(REVIEW.read_text())
-    for table in list(tree.findall(docutils.nodes.table))[:5]:
+    tables = list(tree.findall(docutils.nodes.table))
+    for table in tables[:5] + tables[6:]:
         body = next(table.findall(docutils.nodes.tbody))
         for row in body.children:
             assert row.children[2].astext() in ("high", "medium", "low"), row.astext()[:40]

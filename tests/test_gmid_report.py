@@ -36,8 +36,9 @@ def test_pair_tail_node_gives_its_current_in_an_operating_point():
     assert 0.1 < tail < 0.3
 
 
-@pytest.mark.xfail(reason="listed miss: the kit's ID/W is not proportional to W; one 10 um "
-                          "instance carries 9 % more than two of 5 um at ss -40 C (doc/gmid.md)")
+@pytest.mark.xfail(strict=True, reason="listed miss: the kit's ID/W is not proportional to W; "
+                                       "one 10 um instance carries 10 % more than two of 5 um "
+                                       "at ss -40 C (doc/gmid.md)")
 def test_report_vgs_gives_its_current_in_one_wide_instance():
     point = dict(l=1.0, w=10.0, vgs=report_row_vgs(), vds=report.REPORT_VDS, vsb=0.0)
     op = sweep.operating_points("nfet_01v8", "ss", -40.0, [point], Kit(), RUNS / "wide")[0]

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # test_gmid_sweep.py: gm/ID sweeps, raw files and table comparison
 # ----------------------------------------------------------------------
+import json
 import re
 import shutil
 import struct
@@ -10,9 +11,9 @@ import pytest
 
 from hoytrim import spice
 from hoytrim.gmid import sweep, table as lookup
-from hoytrim.kit import Kit
+from hoytrim.kit import Kit, corners
 
-from conftest import CASES, ROOT, SMALL, edit_line, small_data
+from conftest import CASES, MODE, ROOT, SMALL, edit_line, small_data
 
 RUNS = ROOT / "build" / "runs" / "test_gmid"
 
@@ -20,6 +21,11 @@ RUNS = ROOT / "build" / "runs" / "test_gmid"
 # the bias of an input or cascode device at a few microamps.
 POINTS = {"nfet_01v8": dict(l=1.0, w=5.0, vgs=0.62, vds=0.55, vsb=0.25),
           "pfet_01v8": dict(l=1.0, w=5.0, vgs=1.02, vds=0.55, vsb=0.25)}
+
+# drain output conductance: the amplifier's PMOS cascode at its hottest fast corner
+CASCODE        = "MPCP"
+CASCODE_CORNER = "ff_hot_hv"
+CASCODE_STEP   = 0.002      # V, half the span of the direct difference, other than GSUB_STEP
 
 
 # ======================================================================
@@ -49,6 +55,44 @@ def test_gate_capacitance_matches_an_ac_run():
     assert got["cgg_w"] * p["w"] * 1e-15 == pytest.approx(cgg[0].real, rel=0.03)
 
 
+def cascode_point():
+    """The PMOS cascode's corner and bias in design/tia.json: (corner, VGS, VDS, VSB).
+
+    The record keeps VGS and VDS of each group; VSB is vdd less the source node fp."""
+    record = json.loads((ROOT / "design" / "tia.json").read_text())
+    corner = next(c for c in corners() if c.name == CASCODE_CORNER)
+    row = next(r for r in record["predicted"]["corners"] if r["corner"] == CASCODE_CORNER)
+    op, nodes = row["devices"][CASCODE], row["nodes_v"]
+    assert record["ota"]["pcas"]["type"] == "pfet" and record["ota"]["pcas"]["l_um"] == 1.0
+    assert op["vgs_v"] == pytest.approx(nodes["fp"] - nodes["pcas"], abs=1e-3)
+    assert op["vds_v"] == pytest.approx(nodes["fp"] - nodes["xp"], abs=1e-3)
+    return corner, op["vgs_v"], op["vds_v"], round(corner.vdd - nodes["fp"], 4)
+
+
+def test_drain_output_conductance_of_the_pmos_cascode():
+    # Second simulation: the drain terminal current of one pfet 5/1 at the cascode's bias,
+    # differenced over VDS -/+ 2 mV, against gds + gsub of the table.
+    corner, vgs, vds, vsb = cascode_point()
+    assert (corner.process, corner.temp) == ("ff", 125.0)
+    deck = (CASES / "gmid_gout_op.sp").read_text().format(
+        lib="\n".join(Kit().process_lines(corner.process)), temp=corner.temp, vgs=vgs, vds=vds,
+        vsb=vsb, step=CASCODE_STEP, vds_low=round(vds - CASCODE_STEP, 9),
+        vds_high=round(vds + CASCODE_STEP, 9), l=1.0, w=5.0)
+    folder = spice.run(RUNS / "cascode_gout", deck)
+    isub = [f"i(@m.x{i}.msky130_fd_pr__pfet_01v8[isub])" for i in (1, 2)]
+    plot = spice.read(folder / "gout.raw", ["i(vdl)", "i(vdh)", *isub])[0]
+    gout = (plot["i(vdh)"][0] - plot["i(vdl)"][0]) / (2 * CASCODE_STEP)
+    gsub = (plot[isub[1]][0] - plot[isub[0]][0]) / (2 * CASCODE_STEP)
+
+    got = lookup.table("pfet_01v8", corner.process, corner.temp).at(1.0, vgs, vds, vsb)
+    assert got["gout_w"] * 5.0 == pytest.approx(gout, rel=0.05)
+    assert got["gsub_w"] * 5.0 == pytest.approx(gsub, rel=0.05)
+
+    # Hold gsub to over 0.15 of gds, not the 0.22 found at VDS 1.324 V, because the
+    # record's VDS moves with each sizing and gsub falls to 0.19 of gds at 1.30 V.
+    assert got["gsub_id"] / got["gds_id"] > 0.15
+
+
 # ======================================================================
 # Sweep decks and raw files
 # ======================================================================
@@ -58,7 +102,13 @@ def test_decks_bias_each_device_its_own_way():
     p = sweep.render("pfet_01v8", "ss", -40.0, kit)
     assert "dc vg 0 1.8 0.05" in n and "alter vb = -0.4" in n
     assert "dc vg 0 -1.8 -0.05" in p and "alter vb = 0.4" in p and "alter vd = -0.9" in p
-    assert ".temp -40" in p and p.count("sky130_fd_pr__pfet_01v8 l=") == len(lookup.GRID.lengths)
+    assert "alter vdl = -0.899" in p and "alter vdh = -0.901" in p
+    assert "alter vdl = 0.899" in n and "alter vdh = 0.901" in n
+    assert ".temp -40" in p
+    for drain in ("d", "dl", "dh"):
+        found = re.findall(rf"^x\d+ {drain} g 0 b sky130_fd_pr__pfet_01v8 l=(\S+) w=5\.0$", p,
+                           re.MULTILINE)
+        assert [float(x) for x in found] == list(lookup.GRID.lengths)
     assert len(re.findall(r"^write sweep.raw$", n, re.MULTILINE)) == (len(lookup.GRID.vds)
                                                                       * len(lookup.GRID.vsb))
     assert n.count("set appendwrite") == 1
@@ -90,17 +140,42 @@ def first_value_nan(path):
     path.write_bytes(data[:k] + struct.pack("<d", float("nan")) + data[k + 8:])
 
 
+def shift_vector(path, name, delta):
+    """Add delta to every value of one vector in every plot of a binary raw file."""
+    data = bytearray(path.read_bytes())
+    start = 0
+    while (k := data.find(b"Binary:\n", start)) >= 0:
+        head = data[start:k].decode()
+        count = int(re.search(r"No\. Variables: (\d+)", head).group(1))
+        points = int(re.search(r"No\. Points: (\d+)", head).group(1))
+        index = int(re.search(rf"^\s+(\d+)\s+{re.escape(name)}\s", head, re.MULTILINE).group(1))
+        base = k + len(b"Binary:\n")
+        for i in range(points):
+            at = base + 8 * (i * count + index)
+            struct.pack_into("<d", data, at, struct.unpack_from("<d", data, at)[0] + delta)
+        start = base + 8 * points * count
+    path.write_bytes(bytes(data))
+
+
+def rename(path, vector):
+    old = vector.encode()
+    path.write_bytes(path.read_bytes().replace(old, old.replace(b"]", b"x]"), 1))
+
+
 def rename_gm(path, device):
-    old = f"@m.x1.msky130_fd_pr__{device}[gm]".encode()
-    path.write_bytes(path.read_bytes().replace(old, old.replace(b"[gm]", b"[gx]"), 1))
+    rename(path, f"@m.x1.msky130_fd_pr__{device}[gm]")
 
 
 def test_sweep_raw_file_reads(small_sweep):
     raw = sweep.read_sweep(small_sweep, "nfet_01v8", SMALL)
     assert raw.shape == (len(SMALL.vds), len(SMALL.vsb), len(SMALL.lengths), len(SMALL.vgs),
-                         len(sweep.SAVED))
+                         len(sweep.SAVED) + 2)
     current = raw[..., sweep.SAVED.index("id")]
     assert np.all(current > 0) and np.all(np.diff(current, axis=-1) > 0)
+
+    # isub of the twins on the lower and the upper drain
+    lower, upper = raw[..., -2], raw[..., -1]
+    assert np.all(lower > 0) and np.all(upper > lower)
 
 
 @pytest.mark.parametrize("change,message", [
@@ -114,6 +189,8 @@ def test_sweep_raw_file_reads(small_sweep):
     ("voltages", "gate voltages are not those of the grid"),
     ("bias", "drain or bulk voltage is not VDS 1, VSB 0"),
     ("plots", "16 plots, expected 12"),
+    ("no twin", r"plot 1 has no vector i\(@m\.x12\.msky130_fd_pr__nfet_01v8\[isub\]\)"),
+    ("twin drains", r"plot 1: the lower or upper drain is not VDS 0\.1 -/\+ 0\.001 V"),
 ])
 def test_bad_sweep_raw_file_fails(small_sweep, tmp_path, change, message):
     path = tmp_path / "sweep.raw"
@@ -139,8 +216,28 @@ def test_bad_sweep_raw_file_fails(small_sweep, tmp_path, change, message):
         grid = lookup.Grid(**{**SMALL.__dict__, "vds": (0.1, 0.3, 0.6, 1.0)})
     elif change == "plots":
         grid = lookup.Grid(**{**SMALL.__dict__, "vds": (0.1, 0.3, 0.6)})
+    elif change == "no twin":
+        rename(path, "@m.x12.msky130_fd_pr__nfet_01v8[isub]")
+    elif change == "twin drains":
+        shift_vector(path, sweep.SWEEP_UPPER, 0.001)
     with pytest.raises(lookup.GmidError, match=message):
         sweep.read_sweep(path, "nfet_01v8", grid)
+
+
+@pytest.mark.parametrize("name", [sweep.SWEEP_LOWER, sweep.SWEEP_UPPER])
+@pytest.mark.parametrize("shift,reads", [(0.5e-9, True), (-0.5e-9, True), (2e-9, False),
+                                         (-2e-9, False)])
+def test_twin_drains_just_inside_or_past_their_limit(small_sweep, tmp_path, name, shift, reads):
+    # The twin drains must sit within 1e-9 V of VDS -/+ GSUB_STEP.
+    path = tmp_path / "sweep.raw"
+    shutil.copy(small_sweep, path)
+    shift_vector(path, name, shift)
+    if reads:
+        raw = sweep.read_sweep(path, "nfet_01v8", SMALL)
+        assert np.array_equal(raw, sweep.read_sweep(small_sweep, "nfet_01v8", SMALL))
+    else:
+        with pytest.raises(lookup.GmidError, match="lower or upper drain is not VDS"):
+            sweep.read_sweep(path, "nfet_01v8", SMALL)
 
 
 def test_operating_point_raw_file_reads(one_point):
@@ -153,7 +250,8 @@ def test_operating_point_raw_file_reads(one_point):
     ("missing", "raw file not found"),
     ("data cut", "plot 1"),
     ("no vector", r"plot 1 has no vector @m\.x1\.msky130_fd_pr__nfet_01v8\[gm\]"),
-    ("second point", r"plot 1 has no vector i\(@m\.x2\.msky130_fd_pr__nfet_01v8\[id\]\)"),
+    ("second point", r"plot 1 has no vector i\(@m\.x5\.msky130_fd_pr__nfet_01v8\[isub\]\)"),
+    ("no twin", r"plot 1 has no vector i\(@m\.x3\.msky130_fd_pr__nfet_01v8\[isub\]\)"),
     ("nan", "not finite"),
 ])
 def test_bad_operating_point_raw_file_fails(one_point, tmp_path, change, message):
@@ -167,25 +265,51 @@ def test_bad_operating_point_raw_file_fails(one_point, tmp_path, change, message
         rename_gm(path, "nfet_01v8")
     elif change == "second point":
         points = points * 2
+    elif change == "no twin":
+        rename(path, "@m.x3.msky130_fd_pr__nfet_01v8[isub]")
     elif change == "nan":
         first_value_nan(path)
     with pytest.raises(lookup.GmidError, match=message):
         sweep.read_points(path, "nfet_01v8", points)
 
-def test_a_current_the_wrong_way_fails():
-    raw = np.ones((2, len(sweep.SAVED)))
-    raw[1, sweep.SAVED.index("id")] = -1e-12
+
+@pytest.mark.parametrize("current", [-1e-12, 0.0])
+def test_a_current_the_wrong_way_fails(current):
+    raw = np.ones((2, len(sweep.SAVED) + 2))
+    raw[1, sweep.SAVED.index("id")] = current
     with pytest.raises(lookup.GmidError, match="wrong way"):
         sweep.columns(raw, "pfet_01v8", 5.0)
 
 
+@pytest.mark.parametrize("lower,upper,fails", [
+    (1e-9, np.nextafter(1e-9, 0.0), True),
+    (5e-324, 0.0, True),
+    (1e-9, 1e-9, False),
+    (0.0, 0.0, False),
+    (1e-9, np.nextafter(1e-9, 1.0), False),
+])
+def test_substrate_current_falling_with_vds_fails(lower, upper, fails):
+    # isub on the upper drain below that on the lower by the least step fails, equal gives 0
+    raw = np.ones((2, len(sweep.SAVED) + 2))
+    raw[1, -2:] = (lower, upper)
+    if fails:
+        with pytest.raises(lookup.GmidError, match="falls with VDS"):
+            sweep.columns(raw, "nfet_01v8", 5.0)
+    else:
+        gsub = sweep.columns(raw, "nfet_01v8", 5.0)[:, lookup.COLUMNS.index("gsub_id")]
+        assert gsub[1] == (upper - lower) / (2 * lookup.GSUB_STEP) and gsub[1] >= 0
+
+
 def test_columns_by_hand():
-    # W 5 um: id 1 uA -> 0.2 uA/um; gm 20 uS -> 20 1/V; Cgg 10 fF + 2 x 1 fF overlap -> 2.4 fF/um
-    raw = np.array([1e-6, 2e-5, 1e-7, -0.6, 0.1, 1e-14, -8e-15, -1e-16, 1e-15, 1e-15])
+    # W 5 um: id 1 uA -> 0.2 uA/um; gm 20 uS -> 20 1/V; Cgg 10 fF + 2 x 1 fF overlap -> 2.4 fF/um;
+    # isub rising by 2 x GSUB_STEP x 0.1 uS over the twin drains -> gsub 0.1 uS -> 0.1 1/V
+    raw = np.array([1e-6, 2e-5, 1e-7, -0.6, 0.1, 1e-14, -8e-15, -1e-16, 1e-15, 1e-15,
+                    1e-9, 1e-9 + 2 * lookup.GSUB_STEP * 1e-7])
     out = dict(zip(lookup.COLUMNS, sweep.columns(raw, "nfet_01v8", 5.0)))
     assert out["id_w"] == pytest.approx(2e-7)
     assert out["gm_id"] == pytest.approx(20.0)
     assert out["gds_id"] == pytest.approx(0.1)
+    assert out["gsub_id"] == pytest.approx(0.1)
     assert out["vth"] == pytest.approx(0.6)
     assert out["cgg_w"] == pytest.approx(2.4)
     assert out["cgs_w"] == pytest.approx(1.8)
@@ -251,12 +375,27 @@ def test_comparison_of_other_grids_and_headers(two_folders, tmp_path):
     other = lookup.Grid(width=5.0, lengths=SMALL.lengths, vgs_step=0.05, vgs_max=0.15,
                       vds=(0.1, 0.3, 0.6, 1.0), vsb=SMALL.vsb)
     (built / "nfet_01v8_tt_27.tsv").write_text(
-        lookup.format_table(small_data(other), "nfet_01v8", "tt", 27.0, "sky130A", other))
+        lookup.format_table(small_data(other), "nfet_01v8", "tt", 27.0, "sky130A", other, MODE))
     assert sweep.compare(committed, built) == ["nfet_01v8_tt_27.tsv: the grids differ"]
     shutil.copy(committed / "nfet_01v8_tt_27.tsv", built / "nfet_01v8_tt_27.tsv")
     edit_line(built / "nfet_01v8_tt_27.tsv", r"^# temp", lambda line: "# temp     125")
     assert sweep.compare(committed, built) == [
         "nfet_01v8_tt_27.tsv: the header line 'temp' differs"]
+
+
+@pytest.mark.parametrize("key,replace", [
+    ("mode", lambda line: "# mode     " + spice.KIT_MODE[0]),
+    ("mode", lambda line: "# mode     set ngbehavior=ps"),
+    ("mode", lambda line: "# nothing"),
+    ("gsub", lambda line: line.replace(f"{lookup.GSUB_STEP:g} V", "0.0001 V")),
+    ("gsub", lambda line: "# nothing"),
+])
+def test_comparison_of_another_mode_or_gsub_line(two_folders, key, replace):
+    committed, built = two_folders
+    edit_line(built / "nfet_01v8_tt_27.tsv", rf"^# {key} ", replace)
+    expected = [f"nfet_01v8_tt_27.tsv: the header line '{key}' differs"]
+    assert sweep.compare(committed, built) == expected
+    assert sweep.compare(built, committed) == expected
 
 
 def test_compare_command_fails_on_a_difference(two_folders, capsys):

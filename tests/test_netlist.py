@@ -1,10 +1,16 @@
 # ----------------------------------------------------------------------
-# test_netlist.py: rendered rarray netlist against the record
+# test_netlist.py: rendered cell netlists against the records
 # ----------------------------------------------------------------------
+import json
 import re
+from dataclasses import dataclass
+from fractions import Fraction
 
-from hoytrim import ladder, netlist
-from tests.conftest import CASES
+import pytest
+
+from hoytrim import ladder, netlist, switches
+from hoytrim.kit import Kit
+from tests.conftest import CASES, ROOT
 
 
 def _text(rec):
@@ -61,38 +67,127 @@ def test_netlist_command_fails_on_a_missing_record(tmp_path, capsys):
 # ======================================================================
 # Switches, multiplexer and rnet
 # ======================================================================
+@dataclass
+class Device:
+    name:   str
+    nodes:  list
+    model:  str
+    params: dict        # w, l and nf as the netlist writes them, exactly
+
+
+def _devices(text):
+    """Every transistor instance of a cell netlist."""
+    out = []
+    for line in text.splitlines():
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        nodes = [word for word in words[1:] if "=" not in word]
+        out.append(Device(words[0][1:], nodes[:-1], nodes[-1],
+                          {k: Fraction(v) if k in ("w", "l") else v for k, v in params.items()}))
+    return out
+
+
+def _exact(x):
+    return Fraction(str(x))
+
+
 def test_switch_row_counts_and_no_m():
-    from hoytrim import switches
     sw = switches.load()
     text = netlist.render_switches(sw)
-    units = _units(text)
-    # legs: units x 2 gates x instances x 2 devices; half leg and termination: 1 gate each
-    legs = sum(sw.legs[f"b{i}"] for i in range(6)) * 2 + sw.legs["half"] + sw.legs["termination"]
-    gates = 2 * legs * sw.unit.instances
-    drivers = sum(6 * sw.drivers[f"b{i}"] for i in range(6))
-    assert len(units) == 2 * gates + drivers
-    assert all(u[6] == "w=5.0" for u in units)
+    devices = _devices(text)
+
+    # 6 drivers of 4 devices, and on each side 6 legs of 2 gates and 2 always-on gates
+    assert len(devices) == 6 * 4 + 2 * (6 * 2 + 2) * 2
+    assert all(set(d.params) == {"w", "l", "nf"} for d in devices)
     assert " m=" not in text and "mult" not in text
     head = re.search(r"^\.subckt switches (.*)$", text, re.M).group(1).split()
     assert head == netlist.switch_ports()
-    # b5 of side a: 64 units, each a gate to the bus on b5_t and one to vcm on b5_c
-    bus = [u for u in units if u[0].startswith("XNa5_") and u[0].endswith("bus")]
-    assert len(bus) == 64 * sw.unit.instances
-    assert all(u[1:4] == ["la5", "b5_t", "vgp"] for u in bus)
+
+    # b5 of side a: one instance of 64 unit fingers to the bus on b5_t, one to vcm on b5_c
+    units = sw.legs["b5"] * sw.unit.fingers
+    bus = next(d for d in devices if d.name == "Na5bus")
+    assert bus.nodes == ["la5", "b5_t", "vgp", "vss"] and bus.model == Kit.nfet
+    assert bus.params["nf"] == str(units) and bus.params["w"] == units * _exact(sw.unit.w)
+    vcm = next(d for d in devices if d.name == "Na5vcm")
+    assert vcm.nodes == ["la5", "b5_c", "vcm", "vss"]
+    gates = [d for d in devices if re.fullmatch(r"l[ab][0-5ht]", d.nodes[0])]
+    assert all(d.params["l"] == _exact(sw.unit.l) for d in gates)
+
+
+def test_legs_keep_32_to_1_and_drivers_the_record_length():
+    sw = switches.load()
+    devices = _devices(netlist.render_switches(sw))
+    unit = _exact(sw.unit.w)
+
+    # total gate width of each leg, nfet and pfet apart
+    # w= is the instance's total width over its nf fingers, as the template writes it.
+    total = {}
+    for d in devices:
+        leg = re.fullmatch(r"l([ab])([0-5])", d.nodes[0])
+        if leg:
+            side, bit = leg.group(1), int(leg.group(2))
+            assert d.params["w"] / int(d.params["nf"]) == unit, d.name
+            key = (side, d.model, bit)
+            total[key] = total.get(key, 0) + d.params["w"]
+    assert len(total) == 2 * 2 * 6
+    for side in "ab":
+        for model in (Kit.nfet, Kit.pfet):
+            b0 = total[(side, model, 0)]
+            assert b0 == 2 * sw.legs["b0"] * sw.unit.fingers * unit
+            assert total[(side, model, 5)] == 32 * b0
+            assert all(total[(side, model, i)] == 2 ** i * b0 for i in range(6))
+
+    # the always-on gates of the half-LSB leg and the termination, one unit each
+    for side, bus in (("a", "vgp"), ("b", "vgn")):
+        for leg, to in (("h", bus), ("t", "vcm")):
+            n = next(d for d in devices if d.name == f"N{side}{leg}")
+            p = next(d for d in devices if d.name == f"P{side}{leg}")
+            assert (n.nodes, n.model) == ([f"l{side}{leg}", "vdd", to, "vss"], Kit.nfet)
+            assert (p.nodes, p.model) == ([f"l{side}{leg}", "vss", to, "vdd"], Kit.pfet)
+            assert n.params == p.params == {"w": unit * sw.unit.fingers, "l": _exact(sw.unit.l), "nf": "1"}
+
+    # every driver, b6's in the multiplexer too, at the record's length
+    drivers = [d for d in devices + _devices(netlist.render_mux(sw)) if re.fullmatch(r"[NP]b[0-6][ct]", d.name)]
+    assert len(drivers) == 7 * 4
+    for d in drivers:
+        fingers = sw.drivers[d.name[1:3]]
+        width = sw.driver.w if d.name[0] == "N" else sw.driver_wp
+        assert d.params == {"w": fingers * _exact(width), "l": _exact(sw.driver.l), "nf": str(fingers)}, d.name
+
+
+def test_legs_of_a_width_off_the_grid_are_refused_or_kept_at_32_to_1(tmp_path):
+    data = json.loads((ROOT / "design" / "switches.json").read_text())
+    data["unit"]["w_um"] = 5.9031
+    path = tmp_path / "switches.json"
+    path.write_text(json.dumps(data))
+    try:
+        sw = switches.load(path)
+    except switches.SwitchError:
+        return
+    widths = {d.nodes[0]: d.params["w"] for d in _devices(netlist.render_switches(sw)) if d.name.startswith("Na")}
+    assert widths["la5"] == 32 * widths["la0"]
 
 
 def test_mux_and_rnet():
-    from hoytrim import switches
     sw = switches.load()
-    mux = netlist.render_mux(sw)
-    units = _units(mux)
-    assert len(units) == 4 * 2 * sw.mux.instances + 6 * sw.drivers["b6"]
+    devices = _devices(netlist.render_mux(sw))
+    assert len(devices) == 4 + 4 * 2
+    assert all(set(d.params) == {"w", "l", "nf"} for d in devices)
+    gates = [d for d in devices if not re.fullmatch(r"[NP]b6[ct]", d.name)]
+    for d in gates:
+        assert d.params == {"w": sw.mux.fingers * _exact(sw.mux.w), "l": _exact(sw.mux.l),
+                            "nf": str(sw.mux.fingers)}, d.name
+
     # inp to ka closes at b6 = 0: its nfet gate on the complement of b6
-    pa = [u for u in units if u[0].startswith("XNpa")]
-    assert len(pa) == sw.mux.instances and all(u[1:4] == ["inp", "b6_c", "ka"] for u in pa)
+    pa = next(d for d in devices if d.name == "Npa")
+    assert pa.nodes == ["inp", "b6_c", "ka", "vss"]
     rnet = netlist.render_rnet()
     assert re.search(r"^\.subckt rnet inp inn vgp vgn fbp fbn vcm b0 b1 b2 b3 b4 b5 b6 vdd vss$", rnet, re.M)
-    array = next(line for line in rnet.splitlines() if line.startswith("Xarray")).split()
+    instances = [line.split() for line in rnet.splitlines() if line.startswith("X")]
+    assert all("=" not in " ".join(words) for words in instances)
+    array = next(words for words in instances if words[0] == "Xarray")
     assert array[-2] == "vss" and array[-1] == "rarray"
 
 
@@ -100,3 +195,9 @@ def test_netlist_command_fails_on_a_missing_switch_record(tmp_path, capsys):
     assert netlist.main(["--switches", str(tmp_path / "none.json"), "--out", str(tmp_path)]) == 1
     assert "switch record not found" in capsys.readouterr().err
     assert not (tmp_path / "switches.spice").exists()
+
+
+def test_netlist_command_without_the_kit_fails_clearly_or_renders(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    code = netlist.main(["--out", str(tmp_path)])
+    assert code == 0 or (code == 1 and "PDK_ROOT" in capsys.readouterr().err)

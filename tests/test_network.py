@@ -289,9 +289,9 @@ def test_tc_length_on_paper(rec, card):
         length = network.tc_length(card, rec.w, rec.l, "typical", temp)
         assert network.ngspice_resistance(card, rec.w, length, "typical", temp) / at_27 == \
             pytest.approx(ratio, abs=0.005)
-    # 31.48 um at 125 C: tc1 = -1.47e-3 - 5e-7 x 2000 = -2.47e-3, dt = 100 K,
-    # factor 1 - 0.247 + 0.027 = 0.780, L' = 0.0592 + 31.4208 x 0.780 = 24.567
-    assert network.tc_length(card, rec.w, rec.l, "typical", 125.0) == pytest.approx(24.565, abs=1e-9)
+    # 31.28 um at 125 C: tc1 = -1.47e-3 - 5e-7 x 2000 = -2.47e-3, dt = 100 K,
+    # factor 1 - 0.247 + 0.027 = 0.780, L' = 0.0592 + 31.2208 x 0.780 = 24.411
+    assert network.tc_length(card, rec.w, rec.l, "typical", 125.0) == pytest.approx(24.41, abs=1e-9)
     # the heads: 2 x 188.2 / (2.794 + 1.41) = 89.53 ohm, x (1 - 0.043 - 0.13) at 125 C
     flat = card.resistance(rec.w, rec.l, "typical", None)
     assert flat - network.ngspice_resistance(card, rec.w, rec.l, "typical", 125.0) == \

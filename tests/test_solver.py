@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from hoytrim import ladder, solver
+from hoytrim import ladder, solver, switches
 from hoytrim.solver import Candidate, CornerFigures, Figures, SolverError
 
 from tests.conftest import ROOT
@@ -17,13 +17,20 @@ INPUTS = (ROOT / "design" / "ladder.inputs.toml").read_text()
 
 # R_mux held at 2 kOhm at every corner, the conditions of review E1
 @pytest.fixture(scope="module")
-def model():
-    return solver.Model.load(size_mux=False)
+def model(tmp_path_factory):
+    return solver.Model.load(size_mux=False, runs=tmp_path_factory.mktemp("model"))
 
 
 @pytest.fixture(scope="module")
-def sized():
-    return solver.Model.load()
+def sized(tmp_path_factory):
+    return solver.Model.load(runs=tmp_path_factory.mktemp("sized"))
+
+
+@pytest.fixture(scope="module")
+def switched(sized, tmp_path_factory):
+    """The design record's candidate and its switches, sized by ngspice runs."""
+    fig = sized.evaluate(design_candidate())
+    return fig, solver.size_switches(sized, fig, runs=tmp_path_factory.mktemp("switches"))
 
 
 def inputs_file(tmp_path, old="", new=""):
@@ -226,9 +233,11 @@ def test_bad_inputs_fail_clearly(tmp_path, old, new, says):
 
 def test_targets_past_the_limits_fail(tmp_path):
     with pytest.raises(SolverError, match="leaves no end-gain budget"):
-        solver.Model.load(inputs_file(tmp_path, "reserve          = 0.0003", "reserve = 0.002"))
+        solver.Model.load(inputs_file(tmp_path, "reserve          = 0.0003", "reserve = 0.002"),
+                          runs=tmp_path / "reserve")
     with pytest.raises(SolverError, match="past the specification's limit 0.3"):
-        solver.Model.load(inputs_file(tmp_path, "lsb_sigma_lsb    = 0.15", "lsb_sigma_lsb = 0.31"))
+        solver.Model.load(inputs_file(tmp_path, "lsb_sigma_lsb    = 0.15", "lsb_sigma_lsb = 0.31"),
+                          runs=tmp_path / "lsb")
 
 
 def test_limits_are_the_specification_s():
@@ -265,24 +274,61 @@ def test_command_fails_clearly_on_bad_inputs(tmp_path, capsys):
 # ======================================================================
 # Multiplexer and switches of the record
 # ======================================================================
-def test_sized_multiplexer_at_every_corner(sized):
-    # at most 2 kOhm at its worst corner, ss_cold_lv, and well below elsewhere
+def test_sized_multiplexer_at_every_corner(sized, tmp_path):
+    # at most r_max at its worst corner, ss_cold_lv, and past it with one finger less
+    r_max = sized.inputs.r_mux
     worst = max(sized.r_mux, key=sized.r_mux.get)
     assert worst == "ss_cold_lv"
-    assert 1800 < sized.r_mux[worst] <= 2000
-    assert sized.r_mux["tt"] < 200
+    assert sized.r_mux[worst] <= r_max
+    assert sized.r_mux["tt"] < sized.r_mux[worst] / 5
+    corner = next(c for c in sized.corners if c.name == worst)
+    probes = [switches.Probe(sized.mux_fingers - 1, switches.MUX_WIDTH, switches.L_GATE, s)
+              for s in (switches.INPUT_SWING, -switches.INPUT_SWING)]
+    ron = switches.simulate([corner], probes, runs=tmp_path, jobs=1)[worst][0]
+    assert switches.r_mux_of(ron) > r_max
 
 
-def test_record_with_its_switches_passes(sized):
-    rec = ladder.load()
-    fig = model_fig = sized.evaluate(Candidate(rec.n, rec.k, rec.p, rec.w, rec.l))
-    assert model_fig.passes
-    out = solver.size_switches(sized, fig)
+def test_record_with_its_switches_passes(switched, sized):
+    fig, out = switched
+    assert fig.passes and out["figures"].passes
     assert 0.2 <= out["ratio"] <= 1 / 3
-    assert out["figures"].passes
+    assert out["unit_w"] in switches.unit_widths()
+    assert out["fingers"] == switches.driver_fingers(1, sized.mux_fingers)
+    assert out["driver_l"] in switches.DRIVER_LENGTHS
+    assert max(out["leakage"].values()) <= switches.DRIVER_LEAKAGE
+    assert [row["corner"] for row in out["table"]] == [c.name for c in sized.corners]
+    worst = max(out["table"], key=lambda row: row["r_on_b0_per_r_u"])
+    assert worst["corner"] == out["worst"]
+    assert worst["r_on_b0_per_r_u"] == pytest.approx(out["ratio"], rel=1e-9)
+
+    # the committed records against the sizer's run
     data = json.loads((ROOT / "design" / "ladder.json").read_text())
     assert data["predicted"]["with_sized_switches"]["worst"] <= 0.0017
     assert data["inputs"]["r_mux_by_corner"]["ss_cold_lv"] == pytest.approx(sized.r_mux["ss_cold_lv"], rel=1e-6)
+    committed = json.loads((ROOT / "design" / "switches.json").read_text())
+    assert committed["unit"]["w_um"] == out["unit_w"]
+    assert committed["mux"]["fingers"] == sized.mux_fingers
+    assert committed["drivers"]["l_um"] == out["driver_l"]
+
+
+def test_switch_record_loads_back(switched, sized, tmp_path):
+    _, out = switched
+    path = tmp_path / "switches.json"
+    path.write_text(json.dumps(solver.switch_record(sized, out), indent=2))
+    rec = switches.load(path)
+    assert rec.unit == switches.Gate(1, out["unit_w"], switches.L_GATE)
+    assert rec.mux == switches.Gate(sized.mux_fingers, switches.MUX_WIDTH, switches.L_GATE)
+    assert rec.legs == switches.LEG_UNITS
+    assert rec.driver.l == out["driver_l"] and rec.drivers == out["fingers"]
+    rows = json.loads(path.read_text())["predicted"]["corners"]
+    assert len(rows) == len(sized.corners)
+    assert all(row["driver_static_current_ua"] <= switches.DRIVER_LEAKAGE * 1e6 for row in rows)
+
+
+def test_switches_need_a_sized_multiplexer(model):
+    fig = model.evaluate(design_candidate())
+    with pytest.raises(SolverError, match="no sized multiplexer"):
+        solver.size_switches(model, fig)
 
 
 def test_model_refuses_a_multiplexer_table_without_every_corner(sized):

@@ -132,10 +132,11 @@ def test_phase_margin_target_past_every_candidate_is_refused(sizer):
     comp.update(cc_side_um=[side[0], side[0], 5.0], cfb_side_um=[side[1], side[1], 5.0],
                 rz_units=[rec["resistors"]["rz"]])
     try:
-        sizer.inp.targets["phase_margin_deg"] = rec["predicted"]["worst"]["pm_cm_deg"] + 0.1
+        worst = min(rec["predicted"]["worst"]["pm_dm_deg"], rec["predicted"]["worst"]["pm_cm_deg"])
+        sizer.inp.targets["phase_margin_deg"] = worst + 0.1
         with pytest.raises(tia.TiaError, match="no compensation meets the targets.*phase margin"):
             sizer.size()
-        sizer.inp.targets["phase_margin_deg"] = rec["predicted"]["worst"]["pm_cm_deg"] - 0.1
+        sizer.inp.targets["phase_margin_deg"] = worst - 0.1
         assert sizer.size()[1:4] == (side[0], rec["resistors"]["rz"], side[1])
     finally:
         comp.clear()

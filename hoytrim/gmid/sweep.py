@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from hoytrim import ROOT, netlist, spice
-from hoytrim.gmid.table import (COLUMNS, DEVICES, GRID, GmidError, check_device, format_table,
-                                parse_table, spec_corners, table_name)
+from hoytrim.gmid.table import (COLUMNS, DEVICES, GRID, GSUB_STEP, GmidError, check_device,
+                                format_table, parse_table, spec_corners, table_name)
 from hoytrim.kit import Kit, KitError
 
 TEMPLATE    = "benches/gmid_sweep.sp.j2"
@@ -23,12 +23,17 @@ OP_RAW      = "op.raw"
 # BSIM4 outputs saved from each instance
 SAVED = ("id", "gm", "gds", "vth", "vdsat", "cgg", "cgs", "cgd", "cgso", "cgdo")
 
+# BSIM4 output saved from the instances on the lower and upper drain
+DIFFERENCED = "isub"
+
 # raw file: ngspice names a saved current i(...) and a saved voltage v(...)
-RAW_NAMES = {"id": "i({})", "vth": "v({})", "vdsat": "v({})"}
+RAW_NAMES = {"id": "i({})", "isub": "i({})", "vth": "v({})", "vdsat": "v({})"}
 
 # raw file of a sweep: gate, drain and bulk voltages
 SWEEP_SCALE = "v(v-sweep)"
 SWEEP_DRAIN = "v(d)"
+SWEEP_LOWER = "v(dl)"
+SWEEP_UPPER = "v(dh)"
 SWEEP_BULK  = "v(b)"
 
 # table comparison: relative tolerance
@@ -39,14 +44,20 @@ COMPARE_TOLERANCE = 2e-3
 # Saved vectors
 # ======================================================================
 def vectors(device, count):
-    """Saved outputs of instances x1 to x<count>: [instance][quantity] -> name in the deck."""
+    """Saved outputs of instances x1 to x<count>: [instance][quantity] -> name in the deck.
+
+    Each instance's row ends with isub of its twins on the lower and the
+    upper drain, x<count + i> and x<2 count + i>."""
     model = f"sky130_fd_pr__{device}"
-    return [[f"@m.x{i}.m{model}[{p}]" for p in SAVED] for i in range(1, count + 1)]
+    return [[f"@m.x{i}.m{model}[{p}]" for p in SAVED]
+            + [f"@m.x{i + k * count}.m{model}[{DIFFERENCED}]" for k in (1, 2)]
+            for i in range(1, count + 1)]
 
 
 def raw_names(device, count):
     """The same vectors as named in the raw file."""
-    return [[RAW_NAMES.get(p, "{}").format(name) for p, name in zip(SAVED, names)]
+    quantities = SAVED + (DIFFERENCED, DIFFERENCED)
+    return [[RAW_NAMES.get(p, "{}").format(name) for p, name in zip(quantities, names)]
             for names in vectors(device, count)]
 
 
@@ -64,25 +75,29 @@ def render(device, process, temp, kit, grid=GRID):
     """The deck of one device at one process and temperature."""
     check_device(device)
     sign = DEVICES[device]
-    points = [{"vd": sign * vds, "vb": -sign * vsb} for vds in grid.vds for vsb in grid.vsb]
+    points = [{"vd": sign * vds, "vdl": sign * round(vds - GSUB_STEP, 9),
+               "vdh": sign * round(vds + GSUB_STEP, 9), "vb": -sign * vsb}
+              for vds in grid.vds for vsb in grid.vsb]
     return netlist.env().get_template(TEMPLATE).render(
         device=f"sky130_fd_pr__{device}", section=kit.model_section(process), temp=temp,
-        lib_line="\n".join(kit.process_lines(process)), sign=sign, width=grid.width, lengths=grid.lengths,
+        lib_line="\n".join(kit.process_lines(process)), sign=sign, width=grid.width,
+        lengths=grid.lengths, step=GSUB_STEP,
         saves=[" ".join(names) for names in vectors(device, len(grid.lengths))],
         points=points, raw=SWEEP_RAW, vgs_max=grid.vgs_max, vgs_step=grid.vgs_step)
 
 
 def read_sweep(path, device, grid):
-    """The raw file of one sweep run: array [vds, vsb, length, vgs, saved].
+    """The raw file of one sweep run: array [vds, vsb, length, vgs, saved + 2].
 
-    Values are in the device's own signs."""
+    The last two quantities are isub on the lower and the upper drain. Values
+    are in the device's own signs."""
     sign = DEVICES[device]
     names = raw_names(device, len(grid.lengths))
     flat = [name for row in names for name in row]
-    plots = read_raw(path, [SWEEP_SCALE, SWEEP_DRAIN, SWEEP_BULK, *flat],
+    plots = read_raw(path, [SWEEP_SCALE, SWEEP_DRAIN, SWEEP_LOWER, SWEEP_UPPER, SWEEP_BULK, *flat],
                      len(grid.vds) * len(grid.vsb))
     bias = [(vds, vsb) for vds in grid.vds for vsb in grid.vsb]
-    out = np.empty((len(plots), len(grid.lengths), len(grid.vgs), len(SAVED)))
+    out = np.empty((len(plots), len(grid.lengths), len(grid.vgs), len(names[0])))
     for k, (plot, (vds, vsb)) in enumerate(zip(plots, bias)):
         where = f"{path}: plot {k + 1}"
         if len(plot[SWEEP_SCALE]) != len(grid.vgs):
@@ -92,6 +107,10 @@ def read_sweep(path, device, grid):
         if (np.max(np.abs(sign * plot[SWEEP_DRAIN] - vds)) > 1e-6
                 or np.max(np.abs(-sign * plot[SWEEP_BULK] - vsb)) > 1e-6):
             raise GmidError(f"{where}: the drain or bulk voltage is not VDS {vds:g}, VSB {vsb:g}")
+        if (np.max(np.abs(sign * plot[SWEEP_LOWER] - (vds - GSUB_STEP))) > 1e-9
+                or np.max(np.abs(sign * plot[SWEEP_UPPER] - (vds + GSUB_STEP))) > 1e-9):
+            raise GmidError(f"{where}: the lower or upper drain is not VDS {vds:g} "
+                            f"-/+ {GSUB_STEP:g} V")
         for i, row in enumerate(names):
             out[k, i] = np.stack([plot[name] for name in row], axis=-1)
     return out.reshape(len(grid.vds), len(grid.vsb), *out.shape[1:])
@@ -100,6 +119,7 @@ def read_sweep(path, device, grid):
 def columns(raw, device, width):
     """Stored columns from the saved outputs of one sweep: array [..., column]."""
     get = {p: raw[..., k] for k, p in enumerate(SAVED)}
+    lower, upper = raw[..., len(SAVED)], raw[..., len(SAVED) + 1]     # isub at VDS -/+ step
 
     # Take id as BSIM4 reports it for both devices. BSIM4 gives id, vth and
     # vdsat of a pfet in the nfet's frame, so the current is positive for both
@@ -107,10 +127,18 @@ def columns(raw, device, width):
     current = get["id"]
     if np.any(current <= 0):
         raise GmidError(f"{device}: a drain current is zero or flows the wrong way")
+
+    # substrate conductance, central difference over VDS -/+ GSUB_STEP
+    substrate = (upper - lower) / (2 * GSUB_STEP)
+    if np.any(substrate < 0):
+        raise GmidError(f"{device}: the substrate current falls with VDS (a negative "
+                        "substrate conductance)")
+
     femto = 1e15 / width
     out = [current / width,
            get["gm"] / current,
            get["gds"] / current,
+           substrate / current,
            np.abs(get["vth"]),
            np.abs(get["vdsat"]),
            (get["cgg"] + get["cgso"] + get["cgdo"]) * femto,
@@ -142,7 +170,8 @@ def sweep_all(out=BUILT, jobs=None, kit=None, runs=RUNS, grid=GRID):
         device, process, temp = task
         data = sweep_one(device, process, temp, kit, runs, grid)
         path = out / f"{table_name(device, process, temp)}.tsv"
-        path.write_text(format_table(data, device, process, temp, kit.name, grid))
+        path.write_text(format_table(data, device, process, temp, kit.name, grid,
+                                     ", ".join(spice.KIT_MODE)))
         return path
 
     return spice.pool_map(one, tasks, jobs)
@@ -161,7 +190,8 @@ def operating_points(device, process, temp, points, kit, folder):
     deck = netlist.env().get_template(OP_TEMPLATE).render(
         device=f"sky130_fd_pr__{device}", section=kit.model_section(process), temp=temp,
         lib_line="\n".join(kit.process_lines(process)), sign=DEVICES[device], points=points,
-        saves=[" ".join(names) for names in vectors(device, len(points))], raw=OP_RAW)
+        step=GSUB_STEP, saves=[" ".join(names) for names in vectors(device, len(points))],
+        raw=OP_RAW)
     try:
         spice.run(folder, deck)
     except spice.SpiceError as err:
@@ -207,7 +237,8 @@ def compare(committed, built, tolerance=COMPARE_TOLERANCE):
         if grid_a != grid_b:
             problems.append(f"{name}: the grids differ")
             continue
-        differ = [key for key in ("kit", "model", "temp") if head_a.get(key) != head_b.get(key)]
+        differ = [key for key in ("kit", "model", "mode", "temp", "gsub")
+                  if head_a.get(key) != head_b.get(key)]
         if differ:
             problems.append(f"{name}: the header line '{differ[0]}' differs")
             continue

@@ -1,0 +1,212 @@
+# ----------------------------------------------------------------------
+# weight.py: time and memory of one load and op
+# ----------------------------------------------------------------------
+import argparse
+import json
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from hoytrim import ROOT, ladder, netlist, spice, switches, tia
+from hoytrim.kit import Kit, KitError, corners as kit_corners
+
+TEMPLATE = "benches/weight.sp.j2"
+RUNS     = ROOT / "build" / "runs" / "weight"
+CELLS    = ("rarray", "switches", "mux", "rnet", "ota", "cmfb", "trimamp")
+BITS     = (1, 1, 1, 1, 1, 1, 0)          # b0..b6, the 1.1 code
+RAIL_MARGIN = 0.05                        # V, every printed node inside the rails by
+
+# targets of one load and op on one core
+SECONDS_MAX = 5.0
+RSS_MAX_MB  = 500.0
+
+# amplifier nodes: block path and key of the sizer's nodes_v
+NODES = {"outp": "outp", "outn": "outp", "xblock.vgp": "vgp", "xblock.vgn": "vgp",
+         "xblock.cmc": "cmc", "ibias": "ibias",
+         "xblock.xota.xp": "xp", "xblock.xota.xn": "xp", "xblock.xota.zp": "xp",
+         "xblock.xota.zn": "xp", "xblock.xota.fp": "fp", "xblock.xota.fn": "fp",
+         "xblock.xota.sp": "sp", "xblock.xota.sn": "sp", "xblock.xota.tail": "tail",
+         "xblock.xota.pbias": "pbias", "xblock.xota.pcas": "pcas", "xblock.xota.ncas": "ncas",
+         "xblock.xcmfb.cmr": "cmc", "xblock.xcmfb.t1a": "cmfb_tail", "xblock.xcmfb.t1b": "cmfb_tail",
+         "xblock.xcmfb.t2a": "cmfb_tail", "xblock.xcmfb.t2b": "cmfb_tail"}
+
+# /usr/bin/time -v lines
+TIME_FIELDS = {
+    "wall": re.compile(r"^\s*Elapsed \(wall clock\) time \(h:mm:ss or m:ss\):\s*(\S+)\s*$"),
+    "user": re.compile(r"^\s*User time \(seconds\):\s*([0-9.]+)\s*$"),
+    "system": re.compile(r"^\s*System time \(seconds\):\s*([0-9.]+)\s*$"),
+    "rss_kb": re.compile(r"^\s*Maximum resident set size \(kbytes\):\s*([0-9]+)\s*$"),
+    "status": re.compile(r"^\s*Exit status:\s*([0-9]+)\s*$"),
+}
+PRINTED = re.compile(r"^([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+class WeightError(Exception):
+    """A weight run that failed, or its figures that cannot be read."""
+
+
+@dataclass(frozen=True)
+class Weight:
+    seconds: float         # wall clock
+    cpu:     float         # user and system
+    rss_mb:  float         # largest resident set, MB of 1e6 bytes
+    idd:     float         # A, into vdd
+    nodes:   dict          # printed node -> V
+
+
+# ======================================================================
+# Deck
+# ======================================================================
+def nodeset(amp, corner):
+    """.nodeset rows of every amplifier node from the sizer's node voltages."""
+    row = next((c for c in amp["predicted"]["corners"] if c["corner"] == corner.name), None)
+    if row is None:
+        raise WeightError(f"the amplifier record has no prediction at {corner.name}")
+    try:
+        items = [f"v({node})={float(row['nodes_v'][key]):.4g}" for node, key in NODES.items()]
+    except (KeyError, TypeError, ValueError) as err:
+        raise WeightError(f"the amplifier record's nodes at {corner.name}: {err}") from None
+    return [" ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+
+
+def cell_files(folder, rec, sw, amp):
+    folder.mkdir(parents=True, exist_ok=True)
+    texts = {"rarray": netlist.render_rarray(rec), "switches": netlist.render_switches(sw),
+             "mux": netlist.render_mux(sw), "rnet": netlist.render_rnet(),
+             "ota": netlist.render_ota(amp, rec), "cmfb": netlist.render_cmfb(amp, rec),
+             "trimamp": netlist.render_trimamp(amp)}
+    paths = []
+    for name in CELLS:
+        (folder / f"{name}.spice").write_text(texts[name])
+        paths.append((folder / f"{name}.spice").resolve())
+    return paths
+
+
+def render(corner, amp, cells, kit):
+    try:
+        model_lines = kit.corner_lines(corner)
+    except KitError as err:
+        raise WeightError(str(err)) from None
+    return netlist.env().get_template(TEMPLATE).render(
+        corner=corner, model_lines=model_lines, cells=[str(c) for c in cells],
+        ibias=amp["ibias_ua"] * 1e-6, load=amp["inputs"]["targets"]["load_pf"] * 1e-12,
+        bits=BITS, code="".join(str(b) for b in reversed(BITS)),
+        nodeset=nodeset(amp, corner), nodes=list(NODES))
+
+
+# ======================================================================
+# Figures
+# ======================================================================
+def wall_seconds(text):
+    """h:mm:ss or m:ss of GNU time in seconds."""
+    parts = text.split(":")
+    if not 2 <= len(parts) <= 3:
+        raise WeightError(f"wall clock time '{text}' is not m:ss or h:mm:ss")
+    try:
+        values = [float(p) for p in parts]
+    except ValueError:
+        raise WeightError(f"wall clock time '{text}' is not m:ss or h:mm:ss") from None
+    seconds = 0.0
+    for v in values:
+        seconds = seconds * 60 + v
+    return seconds
+
+
+def read_time(path):
+    """Wall seconds, CPU seconds and largest resident set (MB) of a /usr/bin/time -v file."""
+    path = Path(path)
+    if not path.is_file():
+        raise WeightError(f"{path}: not written (was the run timed?)")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        for key, pattern in TIME_FIELDS.items():
+            m = pattern.match(line)
+            if m:
+                if key in found:
+                    raise WeightError(f"{path}: '{key}' given twice")
+                found[key] = m.group(1)
+    missing = [k for k in TIME_FIELDS if k not in found]
+    if missing:
+        raise WeightError(f"{path}: no line of {', '.join(missing)}")
+    if int(found["status"]) != 0:
+        raise WeightError(f"{path}: the timed command ended with status {found['status']}")
+    return (wall_seconds(found["wall"]), float(found["user"]) + float(found["system"]),
+            int(found["rss_kb"]) * 1024 / 1e6)
+
+
+def read_nodes(path, corner):
+    """Printed supply current and node voltages; every node inside the rails by RAIL_MARGIN."""
+    path = Path(path)
+    if not path.is_file():
+        raise WeightError(f"{path}: ngspice's log not written")
+    values = {m.group(1): float(m.group(2)) for m in PRINTED.finditer(path.read_text(errors="replace"))}
+    missing = [n for n in ["idd", *NODES] if n not in values]
+    if missing:
+        raise WeightError(f"{path}: the op printed no {', '.join(missing)}")
+    outside = [f"{n} {values[n]:.4g} V" for n in NODES
+               if not RAIL_MARGIN <= values[n] <= corner.vdd - RAIL_MARGIN]
+    if outside:
+        raise WeightError(f"{path}: the op is not the block's state, nodes within "
+                          f"{RAIL_MARGIN * 1000:g} mV of a rail or past it: {', '.join(outside)}")
+    return values["idd"], {n: values[n] for n in NODES}
+
+
+def measure(corner, rec, sw, amp, kit, folder):
+    folder = Path(folder)
+    cells = cell_files(folder / "cells", rec, sw, amp)
+    try:
+        spice.run(folder / "run", render(corner, amp, cells, kit), timed=True)
+    except spice.SpiceError as err:
+        raise WeightError(str(err)) from None
+    seconds, cpu, rss = read_time(folder / "run" / spice.TIME)
+    idd, nodes = read_nodes(folder / "run" / spice.LOG, corner)
+    return Weight(seconds=seconds, cpu=cpu, rss_mb=rss, idd=idd, nodes=nodes)
+
+
+def verdict(weight):
+    """Lines that say where the run is past a target; none when both are met."""
+    out = []
+    if not weight.seconds <= SECONDS_MAX:
+        out.append(f"{weight.seconds:.2f} s, past {SECONDS_MAX:g} s")
+    if not weight.rss_mb <= RSS_MAX_MB:
+        out.append(f"{weight.rss_mb:.0f} MB resident, past {RSS_MAX_MB:g} MB")
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="time and memory of one load and op of trimamp")
+    ap.add_argument("--corners", default="tt", help="tt, all, or names separated by commas")
+    ap.add_argument("--jobs", type=int, default=1, help="runs at once; the times are those of one core only at 1")
+    ap.add_argument("--out", default=str(RUNS))
+    args = ap.parse_args(argv)
+    try:
+        found = kit_corners()
+        names = [c.name for c in found] if args.corners == "all" else args.corners.split(",")
+        unknown = [n for n in names if n not in {c.name for c in found}]
+        if unknown or not names:
+            raise WeightError(f"unknown corner {', '.join(unknown) or '(none)'}")
+        chosen = [c for c in found if c.name in names]
+        rec, sw, amp = ladder.load(), switches.load(), json.loads(tia.RECORD.read_text())
+        kit = Kit()
+        weights = spice.pool_map(lambda c: measure(c, rec, sw, amp, kit, Path(args.out) / c.name),
+                                 chosen, args.jobs)
+    except (WeightError, KitError, ladder.RecordError, switches.SwitchError, OSError,
+            json.JSONDecodeError) as err:
+        print(f"weight: {err}", file=sys.stderr)
+        return 1
+    print(f"{'corner':12} {'wall s':>7} {'CPU s':>7} {'MB':>5} {'supply uA':>10} {'outp V':>7} {'outn V':>7}")
+    for c, w in zip(chosen, weights):
+        print(f"{c.name:12} {w.seconds:7.2f} {w.cpu:7.2f} {w.rss_mb:5.0f} {w.idd * 1e6:10.2f} "
+              f"{w.nodes['outp']:7.4f} {w.nodes['outn']:7.4f}")
+    worst = max(zip(chosen, weights), key=lambda cw: cw[1].idd)
+    print(f"largest supply {worst[1].idd * 1e6:.2f} uA at {worst[0].name}, code 1.1 (b6 0, b0 to b5 1), "
+          f"{args.jobs} run(s) at once")
+    for c, w in zip(chosen, weights):
+        for line in verdict(w):
+            print(f"weight: {c.name}: target not met: {line}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -151,8 +151,8 @@ Each candidate must meet two targets at every corner:
    0.0003 for the spread of a 40-sample estimate. The mean is the centre
    plus four signed terms: the nominal offset of equation (1) on the real
    grid of k, the multiplexer term, the switch term and the loop-gain term.
-   At gain_high all four pull the same way, so the size of their sum is the
-   sum of their sizes.
+   The multiplexer, switch and loop-gain terms all lower gain_high, so the
+   size of their sum is the sum of their sizes.
 
 Three inputs stand in for parts that are sized elsewhere
 (design/ladder.inputs.toml). Table 3 lists them.
@@ -164,9 +164,9 @@ Three inputs stand in for parts that are sized elsewhere
 | R_on(b0) | R_U / 3 in the search, then the sized switches' value | every corner |
 
 The multiplexer is sized first ("Switches and sign multiplexer of trimamp",
-section 2), because its size does not depend on R_U: 25 instances of
-5 um, whose R_on as the gain sees it (the mean over the dc bench's two
-input levels) is 1,942 ohm at ss_cold_lv and 24 to 655 ohm at the other
+section 2), because its size does not depend on R_U: 7 fingers of 10 um,
+whose simulated R_on as the gain sees it (the mean over the dc bench's two
+input levels) is 1,835 ohm at ss_cold_lv and 32 to 811 ohm at the other
 corners. The search holds R_on(b0) at R_U / 3, the upper end of the switch
 sizing range of "hoytrim: architecture", section 1, item 5. The unit switch
 is then sized for the chosen R_U, and the chosen candidate is judged again
@@ -191,18 +191,21 @@ every unit counted. The array generator cannot draw units 1.41 um wide
 (it leaves no room for two head stubs a column), so that width is left out,
 and the record says so.
 
-The search of commit 14c4679 ran in 14 s with 8 processes
-(`python -m hoytrim.solver`, `make size`, 2026-12-24), most of it reading
-the gm/ID tables. Table 4 lists its best candidates by body area.
+The search ran as the first step of `make size` on 2026-12-25, on the
+tree of commit 08e3829 with the kit's mode and the simulated switch row.
+The whole of `make size`, which then sizes the switches and the amplifier
+and solves the budget again with the amplifier's loop gains, took 79 s of
+wall time. The search found a passing unit for 342 combinations. Table 4
+lists its best candidates by body area.
 
 | n = f | k | p | W (um) | L (um) | R_U at tt | units | body (um2) | outline (um2) | budget | at |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 6 | 58.5 | 4 | 2.85 | 31.48 | 22.5 kOhm | 548 | 49,165 | 83,917 | 0.001700 | ss_cold_lv |
-| 5 | 48.5 | 4 | 2.85 | 39.59 | 28.2 kOhm | 464 | 52,354 | 88,642 | 0.001700 | ff_cold_hv |
-| 7 | 68.5 | 4 | 2.85 | 30.95 | 22.1 kOhm | 632 | 55,747 | 95,102 | 0.001700 | ss_cold_lv |
-| 12 | 118 | 3 | 2.85 | 28.02 | 20.0 kOhm | 712 | 56,858 | 103,530 | 0.001646 | ss_cold_lv |
-| 6 | 58.5 | 3 | 2.85 | 52.89 | 37.7 kOhm | 380 | 57,280 | 93,322 | 0.001700 | ss_cold_lv |
-| 10 | 98 | 3 | 2.85 | 35.35 | 25.2 kOhm | 600 | 60,448 | 101,835 | 0.001700 | ff_cold_hv |
+| 6 | 58.5 | 4 | 2.85 | 31.28 | 22.3 kOhm | 548 | 48,853 | 83,536 | 0.001700 | ss_cold_lv |
+| 5 | 48.5 | 4 | 2.85 | 39.57 | 28.2 kOhm | 464 | 52,327 | 88,610 | 0.001700 | ff_cold_hv |
+| 7 | 68.5 | 4 | 2.85 | 30.76 | 22.0 kOhm | 632 | 55,405 | 94,688 | 0.001700 | ss_cold_lv |
+| 12 | 118 | 3 | 2.85 | 28.02 | 20.0 kOhm | 712 | 56,858 | 103,530 | 0.001642 | ss_cold_lv |
+| 6 | 58.5 | 3 | 2.85 | 52.68 | 37.6 kOhm | 380 | 57,052 | 93,045 | 0.001700 | ss_cold_lv |
+| 10 | 98 | 3 | 2.85 | 35.34 | 25.2 kOhm | 600 | 60,431 | 101,814 | 0.001700 | ff_cold_hv |
 
 The outline is that of the array generator (rarray.estimate), which equals
 the drawn cell's bounding box. The least body area also gives the least
@@ -222,44 +225,53 @@ The point that the plan once quoted (n = f = 8, k + 1 = 79.5, p = 4,
 2.85 x 30 um) is refused. With R_mux held at 2 kOhm it reaches 0.001795 at
 ss_hot_lv, with 3 sigma 0.00140, the nominal 0.000157 low, the multiplexer
 0.000172, the switches 0.000007 and the loop gain 0.000055 (review E1).
-With the sized multiplexer it reaches 0.001706 at ss_cold_lv.
+With the multiplexer of 7 fingers of 10 um it reaches 0.001701 at
+ss_cold_lv (`python -m hoytrim.solver --evaluate 8 78.5 4 2.85 30` on
+2026-12-25, the tree of commit 08e3829 with the kit's mode and the
+simulated switch row).
 
 ## 7. The design
 
 The solver chose n = f = 6, k = 58.5 (58 units in series after the half
 unit), p = 4 strings of 24 units in each n and f chain, and units of
-2.85 x 31.48 um, R_U = 22.47 kOhm at tt, 27 C. The array holds 548 units,
-49,165 um2 of body, and the generator's outline is 316.99 x 264.73 um,
-83,917 um2. Table 5 lists the budget at each corner from the record, with
-R_on(b0) at R_U / 3.
+2.85 x 31.28 um, R_U = 22.33 kOhm at tt, 27 C. The array holds 548 units,
+48,853 um2 of body, and the generator's outline is 316.99 x 263.53 um,
+83,536 um2. Table 5 lists the budget at each corner from the record of
+`make size` on 2026-12-25, with R_on(b0) at R_U / 3.
 
 | corner | R_U (kOhm) | gain_high mean | mux term | budget | gain_low mean | budget |
 |---|---|---|---|---|---|---|
-| tt | 22.47 | 1.099984 | -0.000005 | 0.001598 | 0.899916 | 0.001517 |
-| tt_cold_lv | 26.45 | 1.099947 | -0.000042 | 0.001635 | 0.899953 | 0.001480 |
-| tt_cold_hv | 26.45 | 1.099987 | -0.000002 | 0.001596 | 0.899913 | 0.001520 |
-| tt_hot_lv | 17.62 | 1.099981 | -0.000008 | 0.001602 | 0.899919 | 0.001514 |
-| tt_hot_hv | 17.62 | 1.099986 | -0.000002 | 0.001596 | 0.899914 | 0.001520 |
-| ss_cold_lv | 30.66 | 1.099882 | -0.000106 | 0.001700 | 0.900017 | 0.001451 |
-| ss_cold_hv | 22.30 | 1.099985 | -0.000004 | 0.001598 | 0.899915 | 0.001518 |
-| ss_hot_lv | 15.26 | 1.099974 | -0.000014 | 0.001608 | 0.899925 | 0.001508 |
-| ss_hot_hv | 19.87 | 1.099986 | -0.000003 | 0.001597 | 0.899914 | 0.001519 |
-| ff_cold_lv | 22.30 | 1.099968 | -0.000021 | 0.001615 | 0.899932 | 0.001501 |
-| ff_cold_hv | 30.66 | 1.099987 | -0.000001 | 0.001595 | 0.899912 | 0.001521 |
-| ff_hot_lv | 19.87 | 1.099983 | -0.000005 | 0.001599 | 0.899917 | 0.001517 |
-| ff_hot_hv | 15.26 | 1.099986 | -0.000003 | 0.001596 | 0.899914 | 0.001519 |
+| tt | 22.33 | 1.099981 | -0.000008 | 0.001607 | 0.899919 | 0.001519 |
+| tt_cold_lv | 26.28 | 1.099937 | -0.000052 | 0.001651 | 0.899963 | 0.001475 |
+| tt_cold_hv | 26.28 | 1.099985 | -0.000004 | 0.001602 | 0.899915 | 0.001523 |
+| tt_hot_lv | 17.51 | 1.099977 | -0.000012 | 0.001611 | 0.899923 | 0.001515 |
+| tt_hot_hv | 17.51 | 1.099984 | -0.000004 | 0.001603 | 0.899915 | 0.001522 |
+| ss_cold_lv | 30.47 | 1.099887 | -0.000101 | 0.001700 | 0.900012 | 0.001450 |
+| ss_cold_hv | 22.15 | 1.099982 | -0.000007 | 0.001606 | 0.899918 | 0.001519 |
+| ss_hot_lv | 15.17 | 1.099966 | -0.000022 | 0.001621 | 0.899933 | 0.001504 |
+| ss_hot_hv | 19.74 | 1.099984 | -0.000005 | 0.001604 | 0.899916 | 0.001522 |
+| ff_cold_lv | 22.15 | 1.099960 | -0.000029 | 0.001628 | 0.899940 | 0.001498 |
+| ff_cold_hv | 30.47 | 1.099987 | -0.000002 | 0.001601 | 0.899913 | 0.001525 |
+| ff_hot_lv | 19.74 | 1.099981 | -0.000008 | 0.001607 | 0.899919 | 0.001519 |
+| ff_hot_hv | 15.17 | 1.099985 | -0.000004 | 0.001603 | 0.899915 | 0.001523 |
 
 Equation (1) puts the end codes at 1.100053 and 0.899947, 0.000053 outside
-the centres, and the multiplexer, switch and loop-gain terms pull them back.
-The sigma of gain_high is 0.000527 and that of gain_low 0.000478. The
-largest LSB sigma is 0.097 LSB at the major carry, and 0.0036 LSB across the
-sign change. With the sized switches, R_on(b0) / R_U of 0.005 to 0.291, the
-worst budget is 0.001699 at ss_cold_lv.
+the centres. The multiplexer and switch terms pull both end codes towards 1,
+and the loop-gain term lowers both. Both end gains therefore lie below
+their centres at every corner, except gain_low at ss_cold_lv, where the
+multiplexer term is largest. The sigma of gain_high
+is 0.000529 and that of gain_low 0.000479. The largest LSB sigma is
+0.098 LSB at the major carry, and 0.0036 LSB across the sign change. With
+the sized switches, R_on(b0) / R_U of 0.0067 to 0.3309 (design/switches.json),
+the worst budget is 0.0016998 at ss_cold_lv. With the sized switches and
+the amplifier record's DC loop gain at every corner (87.2 to 100.1 dB,
+design/tia.json) in place of the 86 dB target, the worst budget is 0.001656
+at ss_cold_lv.
 
 A smaller unit for the ladders alone ("hoytrim: architecture", section 1,
-item 8) was not searched. The ladders hold 44 of the 548 units, 3,958 um2.
-At the largest LSB sigma of 0.097 LSB against 0.15 LSB their units could
-shrink by (0.15 / 0.097)^2 = 2.4 times, which would save at most about
+item 8) was not searched. The ladders hold 44 of the 548 units, 3,923 um2.
+At the largest LSB sigma of 0.098 LSB against 0.15 LSB their units could
+shrink by (0.15 / 0.098)^2 = 2.4 times, which would save at most about
 2,300 um2 (5 % of the body), and the array generator draws every strip of an
 active row at one length.
 
@@ -269,17 +281,19 @@ Table 6 sets the paper's n = f = 16 and k = 153 beside the chosen design,
 both through equation (1) and the nodal solution of section 4, with the
 chosen unit and single strings (p = 1) for the paper's values. It is a
 comparison only. The figures are from `python -m hoytrim.solver --evaluate`
-on commit 14c4679.
+on 2026-12-25, the tree of commit 08e3829 with the kit's mode and the
+simulated switch row, with the arguments 16 153 1 2.85 31.28,
+16 158 1 2.85 31.28 and 6 58.5 4 2.85 31.28.
 
 | figure | paper: n = f = 16, k = 153 | n = f = 16, k = 158 | chosen: n = f = 6, k = 58.5, p = 4 |
 |---|---|---|---|
 | gain_high by equation (1) | 1.103084 | 1.099843 | 1.100053 |
 | gain_low by equation (1) | 0.896916 | 0.900157 | 0.899947 |
-| gain_high at tt, every term | 1.103024 | 1.099783 | 1.099984 |
+| gain_high at tt, every term | 1.103023 | 1.099781 | 1.099981 |
 | step (1 LSB) by equation (1) | 0.0016234 | 0.0015723 | 0.0015756 |
-| sigma of gain_high | 0.001290 | 0.001288 | 0.000527 |
-| LSB sigma, major carry | 0.097 LSB | 0.097 LSB | 0.097 LSB |
-| worst budget | 0.006894 (ff_cold_hv) | 0.004118 (ss_cold_lv) | 0.001700 (ss_cold_lv) |
+| sigma of gain_high | 0.001294 | 0.001292 | 0.000529 |
+| LSB sigma, major carry | 0.098 LSB | 0.098 LSB | 0.098 LSB |
+| worst budget | 0.006906 (ff_cold_hv) | 0.004128 (ss_cold_lv) | 0.001700 (ss_cold_lv) |
 
 The paper's k = 153 puts the top code at 1.1031, outside the limits of
 1.098 to 1.102 before any mismatch, and its 153 k units give an odd count

@@ -339,6 +339,12 @@ below. The estimate equals the drawn cell's bounding box for every record.
 | tests/cases/ladder_n6_p4_k58h.json | 6 x 92 | 752 | 316.99 x 315.85 | 100,120 |
 | design/ladder.json of commit df8be88 | 6 x 92 | 752 | 316.99 x 265.27 | 84,088 |
 | design/ladder.json of commit 14c4679 | 6 x 92 | 752 | 316.99 x 264.73 | 83,917 |
+| design/ladder.json of `make size` on 2026-12-25 (n = f = 6, k = 58.5, p = 4, 2.85 x 31.28 um) | 6 x 92 | 752 | 316.99 x 263.53 | 83,536 |
+
+The last row was drawn by `python -m hoytrim.layout.rarray` on 2026-12-25,
+on the tree of commit 08e3829 with the kit's mode and the simulated switch
+row. It holds 548 units and 204 dummies, and its bounding box equals
+rarray.estimate. This note lists no signoff run of that record.
 
 A record at the capacity (n = f = 8, k = 2010, 4,096 units in 16 rows of
 256 strips) was drawn, read back by the reader and passed

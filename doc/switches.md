@@ -2,34 +2,37 @@
 
 The switches connect each 2R leg of both ladders to the select bus or to
 vcm, and the sign multiplexer feeds the k chains from inp and inn, straight
-or crossed. This note describes both, their sizing from the gm/ID tables,
-the cell rnet that joins them with the resistor array, and the study of all
-128 codes at the 13 corners. The design follows "hoytrim: architecture",
+or crossed. This note describes both, their sizing by simulated R_on, the
+cell rnet that joins them with the resistor array, the study of all 128
+codes at the 13 corners, rnet's supply current, and the weight of the
+whole block in ngspice. The design follows "hoytrim: architecture",
 section 1, items 2, 5 and 8.
 
 ## 1. Design
 
 ### 1.1 Unit and legs
 
-Every switch is built of one unit, a transmission gate of `instances`
-nfet_01v8 and as many pfet_01v8 instances of W 5 um, the gm/ID tables'
-width, at length L. A switched leg has two gates a unit: one to the select
-bus, closed when its bit is 1, and one to vcm, closed when it is 0. The leg's
-R_on is then the same in either state. Each leg has as many units as its
-current needs, so every leg drops the same voltage and the ladder keeps its
-binary ratio for any R_on up to about R_U/2 ("Resistor network of trimamp",
-section 4). Table 1 lists the units of each leg of one side.
+Every switch is built of one unit, a transmission gate of one nfet_01v8
+and one pfet_01v8 finger of W 5.9 um at L 0.15 um. A switched leg has two
+gates: one to the select bus, closed when its bit is 1, and one to vcm,
+closed when it is 0. The leg's R_on is then the same in either state. Each
+leg has as many units as its current needs, so every leg drops the same
+voltage and the ladder keeps its binary ratio for any R_on up to about
+R_U/2 ("Resistor network of trimamp", section 4). Each gate of a leg is one
+nfet and one pfet instance of its units' fingers (nf), so the widths of
+the legs keep exactly 32:1 from b5 to b0. Table 1 lists the units of each
+leg of one side.
 
-| leg | current (of the ladder's) | units | gates to the bus and to vcm |
+| leg | current (of the ladder's) | units | each gate |
 |---|---|---|---|
-| b5 | 1/2 | 64 | 64 and 64 |
-| b4 | 1/4 | 32 | 32 and 32 |
-| b3 | 1/8 | 16 | 16 and 16 |
-| b2 | 1/16 | 8 | 8 and 8 |
-| b1 | 1/32 | 4 | 4 and 4 |
-| b0 | 1/64 | 2 | 2 and 2 |
-| half-LSB leg | 1/128 | 1 | 1 to the bus, always on |
-| termination | 1/128 | 1 | 1 to vcm, always on |
+| b5 | 1/2 | 64 | nf 64, W 377.6 um |
+| b4 | 1/4 | 32 | nf 32, W 188.8 um |
+| b3 | 1/8 | 16 | nf 16, W 94.4 um |
+| b2 | 1/16 | 8 | nf 8, W 47.2 um |
+| b1 | 1/32 | 4 | nf 4, W 23.6 um |
+| b0 | 1/64 | 2 | nf 2, W 11.8 um |
+| half-LSB leg | 1/128 | 1 | one gate to the bus, always on |
+| termination | 1/128 | 1 | one gate to vcm, always on |
 
 The always-on gates have their nfet gate on vdd and their pfet gate on vss.
 They are the dummy gates that give the half-LSB leg and the termination the
@@ -37,24 +40,30 @@ same switch as the rest of the ladder.
 
 ### 1.2 Bit drivers
 
-Each bit b0 to b6 has its own driver, two inverters: the first makes the
-complement bN_c from the pin, the second the true bN_t from bN_c. An
-inverter is `instances` nfet and twice as many pfet instances of 5 um at
-L 0.15 um, one instance for every 16 switch gate instances that the net
-carries. bN_t drives the nfets of the gates to the bus and the pfets of the
+Each bit b0 to b6 has its own driver, two static inverters: the first makes
+the complement bN_c from the pin, the second the true bN_t from bN_c. An
+inverter is one nfet instance of fingers of 2 um and one pfet instance of
+fingers of 4 um, at L 0.35 um, with one finger for every 8 switch fingers
+that its net carries: 1, 2, 4, 8, 16 and 32 fingers for b0 to b5, and 4
+for b6. bN_t drives the nfets of the gates to the bus and the pfets of the
 gates to vcm, and bN_c the others. Note that bN_t follows bN_c by one
 inverter delay, so the two halves of a gate do not switch at exactly the
 same time. The glitch row will measure it.
 
+The length is chosen for leakage, because the drivers never switch in
+operation. At L 0.15 um the drivers would draw 39.5 uA at ff_hot_hv
+(section 2.2).
+
 ### 1.3 Sign multiplexer
 
-Four gates of `instances` nfet and pfet instances feed the k chains: inp to
-ka and inn to kb at b6 = 0, and inp to kb and inn to ka at b6 = 1. The
-multiplexer is in series with (k + 1) R_U, so its R_on scales every level
-alike and moves no step. It shrinks the trim term by R_mux / ((k + 1) R_U)
-and so moves both end gains towards 1. Unlike the ladder switches, whose
-ends sit at vcm and at a virtual ground, the multiplexer's ends follow the
-inputs, and its R_on with them (section 2.3).
+Four gates, each one nfet and one pfet instance of 7 fingers of 10 um at
+L 0.15 um, feed the k chains: inp to ka and inn to kb at b6 = 0, and inp
+to kb and inn to ka at b6 = 1. The multiplexer is in series with
+(k + 1) R_U, so its R_on scales every level alike and moves no step. It
+shrinks the trim term by R_mux / ((k + 1) R_U) and so moves both end gains
+towards 1. Unlike the ladder switches, whose ends sit at vcm and at a
+virtual ground, the multiplexer's ends follow the inputs, and its R_on with
+them (section 2.3).
 
 ### 1.4 Cells
 
@@ -62,7 +71,8 @@ inputs, and its R_on with them (section 2.3).
 records (design/switches.json and design/ladder.json) through
 templates/cells/switches.spice.j2, mux.spice.j2 and rnet.spice.j2. Their
 committed copies are in netlists/, and signoff holds them equal to the
-rebuild. Every transistor is a repeated instance. No subcircuit carries m=.
+rebuild. Each nfet and pfet of a gate or an inverter is one instance of
+its fingers (nf). No subcircuit carries m=.
 rnet joins rarray, switches and mux, and its ports are listed below.
 
 | port | use |
@@ -81,97 +91,98 @@ hoytrim:layout:top).
 
 ## 2. Sizing
 
-### 2.1 R_on from the gm/ID tables
+### 2.1 R_on by simulation
 
-hoytrim/switches.py predicts the R_on of a gate at VDS = 0, with both ends
-at vcm = vdd/2, the nfet's gate at vdd and bulk at vss, and the pfet's gate
-at vss and bulk at vdd. The tables start at VDS = 50 mV, where a device near
-its threshold is no longer linear: at ss_cold_lv the nfet has
-VGS = VSB = 0.81 V. So ID(VDS) = I0 (1 - exp(-VDS / V1)) is fitted through
-the tables' two smallest VDS, 50 and 100 mV, and its slope at 0, I0 / V1,
-is the conductance. A square law through the same points read 24 % high at
-ss_cold_lv, and the fit reads within 13 % at every corner (one instance of
-each device against an ngspice operating point with 0.5 mV across the gate,
-on commit a536306).
+`make size` sizes the unit, the multiplexer and the drivers with ngspice
+runs of the kit in its own mode (hoytrim/switches.py and
+templates/benches/switch_ron.sp.j2). Every gate is an operating point with
+0.5 mV across it, both ends about vcm = vdd/2, the nfet's gate at vdd and
+bulk at vss, and the pfet's gate at vss and bulk at vdd. Each gate is
+simulated as it is drawn, one instance of nf fingers, because the kit's
+corner shift of the threshold scales with the instance's total width, so a
+wide instance is not exactly a narrow one times its fingers. The gates are
+not bound to the gm/ID tables' width of 5 um. A width on an edge of the
+kit's width bins (0.42, 0.55, 1, 3, 5 and 7 um) is left out, because the
+kit's mode reads the bin above it there.
 
-Table 2 holds the prediction against ngspice for the record's unit
-(2 instances) and the multiplexer (25 instances), the multiplexer with its
-ends at vcm and 25 mV above and below it. The ngspice runs are operating
-points of the same gate with 0.5 mV across it (tests/test_switches.py's
-deck, run on commit 14c4679; the rows of tt_cold_lv and ff_cold_lv on
-commit a536306, whose unit was the same). The tests hold the unit at vcm, and the multiplexer 25 mV above
-and below vcm, at tt and ss_cold_lv within 25 %.
+A second ngspice run of one unit finger at tt, with a 1 mV source straight
+across the gate, reads 1,190.17 ohm against the bench's 1,190.70 ohm, and a
+hand figure from the gm/ID tables (an exponential fit of ID over VDS
+through 50 and 100 mV) reads 1,246.7 ohm (tests/test_switches.py).
 
-| corner | gate | ends at | ngspice | tables | difference |
-|---|---|---|---|---|---|
-| tt | unit, 2 instances | vcm | 786 ohm | 736 ohm | -6.4 % |
-| tt | multiplexer, 25 instances | vcm - 25 mV | 49 ohm | 46 ohm | -5.2 % |
-| tt | multiplexer, 25 instances | vcm | 63 ohm | 59 ohm | -6.4 % |
-| tt | multiplexer, 25 instances | vcm + 25 mV | 82 ohm | 76 ohm | -6.9 % |
-| ss_cold_lv | unit, 2 instances | vcm | 16,352 ohm | 17,864 ohm | +9.2 % |
-| ss_cold_lv | multiplexer, 25 instances | vcm - 25 mV | 619 ohm | 650 ohm | +5.1 % |
-| ss_cold_lv | multiplexer, 25 instances | vcm | 1,308 ohm | 1,429 ohm | +9.2 % |
-| ss_cold_lv | multiplexer, 25 instances | vcm + 25 mV | 2,909 ohm | 3,234 ohm | +11.2 % |
-| tt_cold_lv | unit, 2 instances | vcm | 5,764 ohm | 6,322 ohm | +9.7 % |
-| ff_cold_lv | unit, 2 instances | vcm | 2,548 ohm | 2,873 ohm | +12.8 % |
+### 2.2 Unit, multiplexer and drivers
 
-The prediction errs on the high side at the cold, low-supply corners, where
-the gates are weakest, so the sizing there is conservative.
+The unit takes the narrowest finger, from 1 to 12 um in steps of 0.05 um,
+whose R_on(b0) / R_U lies between 1/5 and 1/3 at the corner where it is
+largest, with R_U by the model card at each corner ("Resistor network of
+trimamp", section 5). Every gate is at L 0.15 um, so the narrowest finger
+is also the least area. It takes 5.9 um, 0.3309 at ss_cold_lv.
 
-### 2.2 Unit and multiplexer
+The multiplexer takes the fewest fingers of 10 um whose R_on, as the gain
+sees it (section 2.3), is at most 2 kOhm at every corner: 7 fingers,
+1,835 ohm at ss_cold_lv. One finger gives the first estimate, and windows
+of six finger counts, each simulated as drawn, move until the fewest
+passing count has a failing one below it.
 
-`make size` sizes both. The multiplexer takes the fewest instances whose
-R_on, as the gain sees it (section 2.3), is at most 2 kOhm at every corner:
-25 instances, 1,942 ohm at ss_cold_lv by the tables. The unit takes the least gate area whose
-R_on(b0) / R_U lies between 1/5 and 1/3 at the corner where it is largest,
-with R_U by the model card at each corner ("Resistor network of trimamp",
-section 5). One instance gives 0.58 at ss_cold_lv, and two give 0.291.
-Table 3 lists the record's predictions at every corner.
+The drivers take the shortest length, of 0.15, 0.35, 0.7, 1.4 and 2.8 um
+(the shortest and lengths off the kit's bin edges), whose drivers
+together draw at most 0.5 uA at every corner. Each bit's two inverters
+hold one input at 0 and one at vdd in either state of the bit, so the
+drivers' static current is the same at every code. Table 2 lists it at
+each length, at the worst corner, every driver simulated as drawn (one run
+of hoytrim/switches.py's size_drivers on 2026-12-25, on the record of this
+change).
 
-| corner | R_on of a unit | R_on(b0) | R_on(b0) / R_U | R_on of the multiplexer, mean of its two ends |
-|---|---|---|---|---|
-| tt | 736 | 368 | 0.016 | 61 |
-| tt_cold_lv | 6,322 | 3,161 | 0.120 | 655 |
-| tt_cold_hv | 379 | 190 | 0.007 | 32 |
-| tt_hot_lv | 1,029 | 514 | 0.029 | 82 |
-| tt_hot_hv | 321 | 160 | 0.009 | 26 |
-| ss_cold_lv | 17,864 | 8,932 | 0.291 | 1,942 |
-| ss_cold_hv | 623 | 311 | 0.014 | 54 |
-| ss_hot_lv | 1,620 | 810 | 0.053 | 129 |
-| ss_hot_hv | 422 | 211 | 0.011 | 34 |
-| ff_cold_lv | 2,873 | 1,437 | 0.064 | 280 |
-| ff_cold_hv | 290 | 145 | 0.005 | 24 |
-| ff_hot_lv | 799 | 400 | 0.020 | 64 |
-| ff_hot_hv | 298 | 149 | 0.010 | 24 |
+| driver length | every driver together, worst corner | at tt |
+|---|---|---|
+| 0.15 um | 39.5 uA (ff_hot_hv) | 0.031 uA |
+| 0.35 um | 0.0037 uA (ff_hot_hv) | 0.00005 uA |
+| 0.7 um | 0.0022 uA (ff_hot_hv) | 0.00005 uA |
+| 1.4 um | 0.0020 uA (ff_hot_hv) | 0.00004 uA |
+| 2.8 um | 0.0018 uA (ff_hot_hv) | 0.00004 uA |
 
-Resistances are in ohm. The ladder record takes the multiplexer's R_on at
-every corner, and its budget is solved again with the sized switches
-("Resistor network of trimamp", sections 5 and 7).
+Table 3 lists the switch record's figures at every corner (design/switches.json,
+`make size` on 2026-12-25). The b5 / b0 column is the conductance of b5's
+gate over b0's, 32 for an exact scaling.
+
+| corner | R_on of a unit | R_on(b0) | R_on(b5) | R_on(b0) / R_U | b5 / b0 | R_on of the multiplexer, mean of its two ends | drivers' static current (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 1,191 | 595 | 18.6 | 0.0267 | 32.00 | 103 | 0.00005 |
+| tt_cold_lv | 7,683 | 3,841 | 120.0 | 0.1462 | 32.00 | 811 | 0.00002 |
+| tt_cold_hv | 650 | 325 | 10.2 | 0.0124 | 32.00 | 57 | 0.00007 |
+| tt_hot_lv | 1,554 | 777 | 24.3 | 0.0444 | 32.00 | 125 | 0.00233 |
+| tt_hot_hv | 517 | 259 | 8.1 | 0.0148 | 32.00 | 43 | 0.00257 |
+| ss_cold_lv | 20,771 | 10,081 | 306.3 | 0.3309 | 32.91 | 1,835 | 0.00002 |
+| ss_cold_hv | 1,079 | 533 | 16.5 | 0.0240 | 32.38 | 93 | 0.00008 |
+| ss_hot_lv | 2,628 | 1,298 | 40.1 | 0.0856 | 32.37 | 202 | 0.00162 |
+| ss_hot_hv | 694 | 345 | 10.7 | 0.0175 | 32.18 | 57 | 0.00180 |
+| ff_cold_lv | 3,338 | 1,704 | 54.3 | 0.0769 | 31.37 | 382 | 0.00002 |
+| ff_cold_hv | 408 | 206 | 6.5 | 0.0067 | 31.76 | 32 | 0.00006 |
+| ff_hot_lv | 1,103 | 556 | 17.5 | 0.0281 | 31.76 | 92 | 0.00337 |
+| ff_hot_hv | 443 | 222 | 7.0 | 0.0147 | 31.88 | 36 | 0.00370 |
+
+Resistances are in ohm. The gates' widths scale exactly, but at ss and ff
+the conductances do not: the kit's corner shift of the threshold scales
+with the instance's total width, so b5's wide instance is 2.8 % stronger
+than 32 times b0 at ss_cold_lv and 2.0 % weaker at ff_cold_lv. The
+ladder record takes the multiplexer's R_on at every corner, and its
+budget with the sized switches is 0.0016998 at ss_cold_lv against the
+plan's 0.0017 ("Resistor network of trimamp", sections 5 and 7).
 
 ### 2.3 The multiplexer's R_on follows its input
 
 The dc bench drives +-50 mV differential about vcm ("hoytrim:
 architecture", section 3), so the multiplexer of side a passes inp at
 vcm + 25 mV and that of side b inn at vcm - 25 mV. At ss_cold_lv the pfet
-of a gate carries almost nothing (its R_on is 100 times the nfet's), and
-the nfet sits near its threshold, with VGS and VSB both near vdd/2: 25 mV
-more on its source lowers VGS and raises VSB together. Its R_on is then
-2.3 times its value at vcm at vcm + 25 mV and 0.45 times it at vcm - 25 mV
-(Table 2: 2,909 and 619 ohm against 1,308 ohm in ngspice). Each side's
+of a gate carries almost nothing, and the nfet sits near its threshold,
+with VGS and VSB both near vdd/2: 25 mV more on its source lowers VGS and
+raises VSB together, so its R_on rises steeply with the input. Each side's
 gain falls by its own gate's R_on over its k chain, and the differential
-gain is the mean of the two sides, so the gain sees the mean of the two
-R_on, 1.36 times the value at vcm at ss_cold_lv by the tables and 1.04
-times it at tt.
-
-The first sizing took R_on at vcm only: 18 instances, 1,985 ohm at
-ss_cold_lv. In an operating point of the 128-code bench as it then stood,
-with an amplifier of gain 1e7 (section 3.1), at code 63 and ss_cold_lv, the current through each multiplexer and the
-voltage across it gave 4,174 ohm on side a and 880 ohm on side b, a mean
-of 2,527 ohm, 1.27 times the value the sizing took. hoytrim/switches.py now sizes the multiplexer by the
-mean of its R_on at vcm + 25 mV and vcm - 25 mV (switches.r_mux), which
-takes 25 instances, and the ladder record takes that mean at every corner.
-The R_on also makes the gain depend on the input's size, a distortion that
-the THD stretch row will measure.
+gain is the mean of the two sides, so the multiplexer is sized by the mean
+of its R_on at vcm + 25 mV and vcm - 25 mV (switches.r_mux_of), and the
+ladder record takes that mean at every corner. The R_on also makes the
+gain depend on the input's size, a distortion that the THD stretch row
+will measure.
 
 ## 3. All 128 codes at the 13 corners
 
@@ -211,47 +222,36 @@ states with outputs at kilovolts.
 
 Three settings of the run follow from what was seen:
 
-- The kit is read in ngspice's compatibility mode hs, because the
-  default mode takes some 3.5 minutes and 2.7 GB to load rnet's thousands
-  of switch instances. The mode reads the kit's ss and ff transistor
-  corners a little otherwise: R_on of a 5 um gate at vcm is 2.1 % higher
-  at ss_cold_lv and 6 % lower at ff_cold_lv than in the default mode that
-  made the gm/ID tables, and equal at tt; R_U is equal at all three
-  (tests/test_codes.py, test_mode_hs_against_the_default_mode).
-- At -40 C ngspice goes straight to gmin stepping (option noopiter). With
-  the tt transistors at -40 C (and -35 C, not -30 C), Newton failed on two
-  bit drivers in a chain from a start at 0 V, and in a dc sweep even from
-  the point before; each op of the bench then reached its point by gmin
-  stepping after 100 failed iterations. A nodeset of vdd/2 on the drivers'
-  outputs helped the chain alone, not the bench. Without those iterations
-  a code took 1.9 s, not 6.8 s, to the same gain (tt_cold_lv). Every
-  corner at -40 C runs so.
+- Every run reads the kit in its own mode, `set ngbehavior=hsa` and
+  `set ng_nomodcheck` in the run's .spiceinit, as the kit's ngspice init
+  file and signoff do.
+- The options are KLU, reltol 1e-6 and vntol 1e-9. At ngspice's default
+  reltol a Monte Carlo op of the block read one end gain 1.4e-3 off
+  ("hoytrim: design review", fifth review, finding M3). Newton reaches
+  every op at every corner, -40 C included, so no run goes straight to
+  gmin stepping: with the drivers at L 0.35 um, five codes at tt_cold_lv
+  took 3.3 s with Newton first and 12.1 s with noopiter, to gains equal
+  within 5e-9 (one probe run of each on 2026-12-25, not kept).
 - Each code's plot is destroyed once its gain is read. Kept, each took
-  some 65 MB, and runs of 128 codes stopped at ngspice's data limit of
-  about 3.8 GB. A run holds 2.2 GB once loaded.
+  some 65 MB, and runs of 128 codes of the earlier, heavier switch row
+  stopped at ngspice's data limit of about 3.8 GB.
 
 The nodal solution of hoytrim/ladder.py stands beside the bench at every
 code: the same network with the switch record's R_on of b0 at the corner,
-the multiplexer at its mean R_on over the two input levels (section 2.3),
-R_U from the model card (flat over temperature, as ngspice runs the kit)
-and an ideal amplifier.
-
+every other leg's R_on scaled from it exactly, the multiplexer at its mean
+R_on over the two input levels (section 2.3), R_U from the model card
+(flat over temperature, as ngspice runs the kit) and an ideal amplifier.
 
 ### 3.2 What was run
 
-| study | command | commit | started | wall time |
-|---|---|---|---|---|
-| the design | `make codes JOBS=3` (`python -m hoytrim.codes --corners all --jobs 3 --out build/runs/codes`) | 5c9c3e7 | 2026-12-24 21:20 UTC | 2,762 s, 3 runs at once beside the 3 of the next study |
-| b5's switch at an eighth of its width (section 4) | `make codes-b5-narrow JOBS=3` | 5c9c3e7 | 2026-12-24 21:20 UTC | 2,258 s, the same |
+| study | command | started | wall time |
+|---|---|---|---|
+| the design | `make codes JOBS=4` (`python -m hoytrim.codes --corners all --jobs 4 --out build/runs/codes`) | 2026-12-25 04:48 UTC | 227 s, 4 runs at once |
+| b5's switch at an eighth of its width (section 4) | `make codes-b5-narrow JOBS=4` | 2026-12-25 04:34 UTC | 223 s, 4 runs at once |
 
-Both ran with ngspice-45 on 8 cores, beside one run of `make test` of
-about 3 minutes. A run took 2 to 4.5 minutes at 27 C and 125 C, and 7 to
-25 minutes at -40 C, where every op goes through gmin stepping;
-tt_cold_hv and ff_cold_hv were the slowest. The columns of the departure from the nodal solution were read
-back from the same raw files by `python -m hoytrim.codes --corners all
---from-raw --out build/runs/codes` (and the same for the second study, with
-its switch record) on commit 4ae1716 with this change, whose table
-differs from that of 5c9c3e7 in those columns only.
+Both ran with ngspice-45 on 8 cores, on the tree of commit 08e3829 with
+this change (the switch records of `make size` on 2026-12-25), beside
+other work on the machine. A run took 50 to 85 s a corner.
 
 ### 3.3 The design at the 13 corners
 
@@ -259,84 +259,168 @@ Table 4 lists the design's figures. Gains are the bench's; the DNL is in
 the LSB of each corner's own end gains, and the nodal column gives the
 nodal solution's largest |DNL| at the same corner. The last two columns
 give the largest departure of the bench's gain from the nodal solution's
-over the 128 codes, with its code, and the rms of that departure.
+over the 128 codes, with its code, and the rms of that departure. Codes
+64 to 0 is the step across the sign, from 1 - LSB/2 to 1 + LSB/2.
 
 | corner | gain_low | gain_high | step_min (LSB) | at codes | largest \|DNL\| (LSB) | at codes | nodal \|DNL\| | bench - nodal, largest | rms |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.899953 | 1.100047 | 0.9993 | 41-42 | 0.0007 | 41-42 | 0.0000 | -1.1e-06 (42) | 4.3e-07 |
-| tt_cold_lv | 0.899994 | 1.100006 | 0.9997 | 122-121 | 0.0003 | 122-121 | 0.0000 | -5.7e-06 (127) | 3.3e-06 |
-| tt_cold_hv | 0.899951 | 1.100049 | 0.9997 | 42-43 | 0.0003 | 42-43 | 0.0000 | +9.9e-07 (126) | 4.9e-07 |
-| tt_hot_lv | 0.899955 | 1.100046 | 0.9994 | 37-38 | 0.0006 | 37-38 | 0.0000 | +1.1e-06 (120) | 2.9e-07 |
-| tt_hot_hv | 0.899949 | 1.100051 | 0.9991 | 45-46 | 0.0009 | 45-46 | 0.0000 | -1.2e-06 (46) | 3.0e-07 |
-| ss_cold_lv | 0.900074 | 1.099926 | 0.9998 | 111-110 | 0.0003 | 112-111 | 0.0000 | -8.5e-06 (127) | 4.9e-06 |
-| ss_cold_hv | 0.899953 | 1.100047 | 0.9998 | 55-56 | 0.0002 | 55-56 | 0.0000 | -7.2e-07 (59) | 3.5e-07 |
-| ss_hot_lv | 0.899960 | 1.100039 | 0.9995 | 43-44 | 0.0005 | 43-44 | 0.0000 | +1.1e-06 (114) | 4.2e-07 |
-| ss_hot_hv | 0.899950 | 1.100050 | 0.9994 | 109-108 | 0.0006 | 109-108 | 0.0000 | +7.5e-07 (126) | 2.5e-07 |
-| ff_cold_lv | 0.899969 | 1.100031 | 0.9997 | 53-54 | 0.0004 | 31-32 | 0.0000 | -4.8e-06 (127) | 2.7e-06 |
-| ff_cold_hv | 0.899949 | 1.100051 | 0.9993 | 41-42 | 0.0007 | 41-42 | 0.0000 | +7.9e-07 (41) | 2.4e-07 |
-| ff_hot_lv | 0.899952 | 1.100048 | 0.9995 | 40-41 | 0.0005 | 40-41 | 0.0000 | +4.9e-07 (61) | 2.0e-07 |
-| ff_hot_hv | 0.899949 | 1.100050 | 0.9993 | 59-60 | 0.0007 | 58-59 | 0.0000 | +8.7e-07 (59) | 2.2e-07 |
+| tt | 0.899956 | 1.100044 | 1.0000 | 17-18 | 0.0000 | 17-18 | 0.0000 | +3.5e-08 (102) | 1.2e-08 |
+| tt_cold_lv | 0.900013 | 1.099987 | 1.0000 | 44-45 | 0.0000 | 44-45 | 0.0000 | -3.0e-08 (45) | 9.6e-09 |
+| tt_cold_hv | 0.899952 | 1.100048 | 1.0000 | 84-83 | 0.0000 | 93-92 | 0.0000 | +2.7e-08 (43) | 9.0e-09 |
+| tt_hot_lv | 0.899958 | 1.100042 | 1.0000 | 59-60 | 0.0000 | 59-60 | 0.0000 | +3.6e-08 (123) | 1.6e-08 |
+| tt_hot_hv | 0.899951 | 1.100049 | 1.0000 | 98-97 | 0.0000 | 98-97 | 0.0000 | -3.6e-08 (50) | 1.6e-08 |
+| ss_cold_lv | 0.900073 | 1.099927 | 0.9954 | 64-0 | 0.0046 | 64-0 | 0.0000 | +3.8e-06 (63) | 1.6e-06 |
+| ss_cold_hv | 0.899956 | 1.100044 | 0.9999 | 64-0 | 0.0001 | 64-0 | 0.0000 | +1.4e-07 (63) | 5.4e-08 |
+| ss_hot_lv | 0.899967 | 1.100033 | 0.9996 | 64-0 | 0.0004 | 64-0 | 0.0000 | +2.9e-07 (63) | 1.2e-07 |
+| ss_hot_hv | 0.899952 | 1.100049 | 1.0000 | 64-0 | 0.0000 | 64-0 | 0.0000 | +4.5e-08 (30) | 1.7e-08 |
+| ff_cold_lv | 0.899984 | 1.100016 | 0.9999 | 13-14 | 0.0008 | 64-0 | 0.0000 | +7.1e-07 (127) | 2.8e-07 |
+| ff_cold_hv | 0.899950 | 1.100050 | 1.0000 | 126-125 | 0.0000 | 126-125 | 0.0000 | +5.0e-08 (126) | 1.5e-08 |
+| ff_hot_lv | 0.899954 | 1.100046 | 1.0000 | 52-53 | 0.0001 | 64-0 | 0.0000 | +9.0e-08 (127) | 3.1e-08 |
+| ff_hot_hv | 0.899951 | 1.100049 | 1.0000 | 50-51 | 0.0000 | 80-79 | 0.0000 | +3.2e-08 (94) | 1.3e-08 |
 
-- The largest |DNL| is 0.0009 LSB (tt_hot_hv), near zero as the exact
-  scaling of the switches should give; the nodal solution, whose switches
-  are linear and scale exactly, gives 0.0000 at every corner. 0.0009 LSB
-  is 1.4e-6 of gain, the size of the bench's departure from the nodal
-  solution at the warm corners.
-- The end gains lie within 0.000074 of 0.9 and 1.1 at every corner, with
+- The largest |DNL| is 0.0046 LSB, at ss_cold_lv across the sign. The
+  nodal solution, whose legs scale exactly, gives 0.0000 at every corner.
+  In the drawn row the legs' conductances do not scale exactly at ss and
+  ff (Table 3): at ss_cold_lv the half-LSB leg's R_on is 2.06 times b0's,
+  not 2, so the half-LSB leg that sets the step across the sign is weak.
+  At the corners at tt the |DNL| is below 0.00005 LSB.
+- The end gains lie within 0.000073 of 0.9 and 1.1 at every corner, with
   an ideal amplifier and no mismatch. The multiplexer pulls them towards 1
-  most at ss_cold_lv (1.099926 and 0.900074), as the ladder record's
+  most at ss_cold_lv (1.099927 and 0.900073), as the ladder record's
   multiplexer term predicts ("Resistor network of trimamp", section 7).
-- The bench departs from the nodal solution by at most 8.5e-6 of gain
-  (0.005 LSB), at ss_cold_lv. At the cold low-supply corners the departure
-  grows towards the end codes with the sign of the trim term: the nodal
-  solution takes the multiplexer at the mean of its R_on at the two input
-  levels from the tables, and the tables read R_on 5 to 11 % high there
-  (Table 2), so the bench's gains lie a little farther from 1 than the
-  nodal solution's.
+- The bench departs from the nodal solution by at most 3.8e-6 of gain
+  (0.002 LSB), at ss_cold_lv, and by at most 1.4e-7 at every other corner.
 
 ## 4. Finding R1: b5's switch at an eighth of its width
 
 tests/faults/b5_switch_narrow.patch is a deliberate test bug: applied to a
 copy of design/switches.json, it gives b5's leg 8 units where the ladder's
-current needs 64, so b5's R_on is 8 times that of the scaled ladder.
-`make codes-b5-narrow` renders the cells from that copy, without the
-sizer, and runs the study of section 3 on them; the nodal solution takes
-the same factor of 8 on b5's switch (hoytrim.codes.leg_scale reads it from
-the copy). Table 5 lists the largest |DNL| at each corner, with the
-estimate of finding R1, 3.4 R_on(b0) / R_U with the switch record's ratio
-(R_U by the model card with its temperature terms), the nodal solution
-(R_U flat over temperature, as ngspice runs the kit), and the bench.
+current needs 64, so b5's gate is an instance of 8 fingers, not 64, and
+its R_on is about 8 times that of the scaled ladder. `make codes-b5-narrow`
+renders the cells from that copy, without the sizer, and runs the study
+of section 3 on them; the nodal solution takes the same factor of 8 on
+b5's switch (hoytrim.codes.leg_scale reads it from the copy). Table 5
+lists the largest |DNL| at each corner, with the estimate of finding R1,
+3.4 R_on(b0) / R_U with the switch record's ratio (R_U by the model card
+with its temperature terms), the nodal solution (R_U flat over
+temperature, as ngspice runs the kit), and the bench.
 
 | corner | R_on(b0) / R_U | estimate 3.4 R_on(b0) / R_U | nodal \|DNL\| (LSB) | bench \|DNL\| (LSB) | at codes | bench / nodal | step_min (LSB) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.0164 | 0.056 | 0.0560 | 0.0600 | 31-32 | 1.07 | 0.9400 |
-| tt_cold_lv | 0.1195 | 0.406 | 0.4776 | 0.4395 | 31-32 | 0.92 | 0.5605 |
-| tt_cold_hv | 0.0072 | 0.024 | 0.0289 | 0.0308 | 31-32 | 1.07 | 0.9692 |
-| tt_hot_lv | 0.0292 | 0.099 | 0.0783 | 0.0829 | 96-95 | 1.06 | 0.9171 |
-| tt_hot_hv | 0.0091 | 0.031 | 0.0245 | 0.0252 | 96-95 | 1.03 | 0.9748 |
-| ss_cold_lv | 0.2913 | 0.990 | 1.1572 | 1.0940 | 96-95 | 0.95 | -0.0940 |
-| ss_cold_hv | 0.0140 | 0.047 | 0.0558 | 0.0604 | 96-95 | 1.08 | 0.9396 |
-| ss_hot_lv | 0.0531 | 0.180 | 0.1449 | 0.1589 | 96-95 | 1.10 | 0.8411 |
-| ss_hot_hv | 0.0106 | 0.036 | 0.0280 | 0.0288 | 96-95 | 1.03 | 0.9712 |
-| ff_cold_lv | 0.0644 | 0.219 | 0.2565 | 0.2157 | 96-95 | 0.84 | 0.7843 |
-| ff_cold_hv | 0.0047 | 0.016 | 0.0192 | 0.0190 | 96-95 | 0.99 | 0.9810 |
-| ff_hot_lv | 0.0201 | 0.068 | 0.0530 | 0.0530 | 96-95 | 1.00 | 0.9470 |
-| ff_hot_hv | 0.0097 | 0.033 | 0.0267 | 0.0264 | 31-32 | 0.99 | 0.9736 |
+| tt | 0.0267 | 0.091 | 0.0912 | 0.0913 | 96-95 | 1.00 | 0.9087 |
+| tt_cold_lv | 0.1462 | 0.497 | 0.5828 | 0.5832 | 96-95 | 1.00 | 0.4168 |
+| tt_cold_hv | 0.0124 | 0.042 | 0.0498 | 0.0499 | 31-32 | 1.00 | 0.9501 |
+| tt_hot_lv | 0.0444 | 0.151 | 0.1190 | 0.1192 | 31-32 | 1.00 | 0.8808 |
+| tt_hot_hv | 0.0148 | 0.050 | 0.0397 | 0.0397 | 31-32 | 1.00 | 0.9603 |
+| ss_cold_lv | 0.3309 | 1.125 | 1.3102 | 1.2892 | 96-95 | 0.98 | -0.2892 |
+| ss_cold_hv | 0.0240 | 0.082 | 0.0960 | 0.0954 | 31-32 | 0.99 | 0.9046 |
+| ss_hot_lv | 0.0856 | 0.291 | 0.2333 | 0.2321 | 31-32 | 0.99 | 0.7679 |
+| ss_hot_hv | 0.0175 | 0.059 | 0.0460 | 0.0459 | 31-32 | 1.00 | 0.9541 |
+| ff_cold_lv | 0.0769 | 0.262 | 0.3059 | 0.3100 | 96-95 | 1.01 | 0.6900 |
+| ff_cold_hv | 0.0067 | 0.023 | 0.0274 | 0.0276 | 96-95 | 1.01 | 0.9724 |
+| ff_hot_lv | 0.0281 | 0.096 | 0.0741 | 0.0746 | 96-95 | 1.01 | 0.9254 |
+| ff_hot_hv | 0.0147 | 0.050 | 0.0401 | 0.0403 | 96-95 | 1.00 | 0.9597 |
 
-- The bench lies within 16 % of the nodal solution at every corner, inside
-  the issue's 30 %. The largest departures are at ff_cold_lv (-16 %) and
-  tt_cold_lv (-8 %), where the tables read R_on 10 to 13 % high (Table 2),
-  and ss_hot_lv (+10 %).
+- The bench lies within 2 % of the nodal solution at every corner, inside
+  the issue's 30 %, because the nodal solution now takes the simulated
+  R_on of the drawn gates.
 - The fault is at b5's carry, on either side of the sign: codes 31 to 32,
   or 96 to 95 in level order. Its step falls short, because b5's weak leg
   carries less than half the ladder's current.
-- The fault moves the DNL past 0.5 LSB at ss_cold_lv only: 1.094 LSB, and
-  the carry's step is negative there (-0.094 LSB), so the part is not
-  monotonic. At the other 12 corners the DNL stays under 0.5 LSB: 0.440 LSB
-  at tt_cold_lv, 0.216 at ff_cold_lv and under 0.16 elsewhere. A dc bench
-  that judges the fault at tt alone would not catch it (0.060 LSB); the
-  fault entry, which comes with the dc bench (pending row
-  hoytrim:fault:b5_switch_narrow), must be judged at ss_cold_lv.
+- The fault moves the DNL past 0.5 LSB at ss_cold_lv, 1.289 LSB with a
+  negative step at the carry (-0.289 LSB), so the part is not monotonic
+  there, and at tt_cold_lv, 0.583 LSB. At the other 11 corners the DNL
+  stays under 0.5 LSB: 0.310 LSB at ff_cold_lv, 0.232 at ss_hot_lv and
+  under 0.12 elsewhere. A dc bench that judges the fault at tt alone would
+  not catch it (0.091 LSB); the fault entry, which comes with the dc bench
+  (pending row hoytrim:fault:b5_switch_narrow), must be judged at
+  ss_cold_lv.
 - tests/test_codes.py runs the short form: codes 63, 127, 31, 32, 95 and
   96 at tt and ss_cold_lv, with the carry's DNL within 30 % of the nodal
   solution and past 0.5 LSB at ss_cold_lv.
+
+## 5. Supply current
+
+rnet draws from vdd only through the bit drivers and the junctions of the
+switches. A bench of rnet alone (templates/benches/rnet_supply.sp.j2, run
+by `make codes` after the 128 codes) sets every signal port at vcm and
+reads the current into vdd with every bit at 0 and then at 1. Table 6
+lists it beside the switch record's drivers (`make codes JOBS=4`,
+2026-12-25 04:48 UTC, the run of section 3.2).
+
+| corner | every bit 0 (uA) | every bit 1 (uA) | drivers by the switch sizer (uA) |
+|---|---|---|---|
+| tt | 0.00011 | 0.00011 | 0.00005 |
+| tt_cold_lv | 0.00008 | 0.00008 | 0.00002 |
+| tt_cold_hv | 0.00013 | 0.00013 | 0.00007 |
+| tt_hot_lv | 0.00239 | 0.00239 | 0.00233 |
+| tt_hot_hv | 0.00263 | 0.00263 | 0.00257 |
+| ss_cold_lv | 0.00008 | 0.00008 | 0.00002 |
+| ss_cold_hv | 0.00014 | 0.00014 | 0.00008 |
+| ss_hot_lv | 0.00167 | 0.00167 | 0.00162 |
+| ss_hot_hv | 0.00186 | 0.00186 | 0.00180 |
+| ff_cold_lv | 0.00008 | 0.00008 | 0.00002 |
+| ff_cold_hv | 0.00013 | 0.00013 | 0.00006 |
+| ff_hot_lv | 0.00342 | 0.00342 | 0.00337 |
+| ff_hot_hv | 0.00376 | 0.00376 | 0.00370 |
+
+rnet draws at most 3.8 nA, at ff_hot_hv, against 95 uA with the drivers
+at L 0.15 um ("hoytrim: design review", fifth review, finding M6). At the
+hot corners the drivers draw nearly all of it, and the test holds the
+bench within 10 % above the switch sizer's figure at ff_hot_hv
+(tests/test_codes.py, test_supply_against_the_drivers_of_the_switch_record).
+
+Table 7 lists the whole block's supply current and outputs at every
+corner, at the 1.1 code (b0 to b5 at 1, b6 at 0), with the amplifier's
+nodes set from the sizer's operating point and every one of them proved
+at least 50 mV inside the rails (`make supply JOBS=3`, that is
+`python -m hoytrim.weight --corners all --jobs 3`, 2026-12-25, the tree of
+commit 08e3829 with this change).
+
+| corner | supply (uA) | outp = outn (V) | vcm (V) |
+|---|---|---|---|
+| tt | 27.81 | 0.9058 | 0.90 |
+| tt_cold_lv | 26.51 | 0.8243 | 0.81 |
+| tt_cold_hv | 27.72 | 0.9936 | 0.99 |
+| tt_hot_lv | 28.07 | 0.8162 | 0.81 |
+| tt_hot_hv | 28.86 | 0.9885 | 0.99 |
+| ss_cold_lv | 26.39 | 0.8263 | 0.81 |
+| ss_cold_hv | 27.56 | 0.9940 | 0.99 |
+| ss_hot_lv | 27.95 | 0.8172 | 0.81 |
+| ss_hot_hv | 28.78 | 0.9881 | 0.99 |
+| ff_cold_lv | 26.62 | 0.8228 | 0.81 |
+| ff_cold_hv | 27.87 | 0.9934 | 0.99 |
+| ff_hot_lv | 28.19 | 0.8153 | 0.81 |
+| ff_hot_hv | 28.95 | 0.9891 | 0.99 |
+
+The whole block draws at most 28.95 uA, at ff_hot_hv, inside the plan's
+own goal of 40 uA at every corner (122 uA before). The amplifier has not
+yet been re-sized in the kit's mode (pending row hoytrim:tia:sizer), so
+these figures are those of the landed amplifier. The outputs' common mode
+sits up to 16.3 mV above vcm (ss_cold_lv), finding M5 of the fifth review.
+
+## 6. Weight of the block in ngspice
+
+signoff loads the whole block for each of its benches at every corner and
+for each mismatch sample, so one load and op of trimamp must stay light:
+within 5 s and 500 MB resident on one core, at tt, in the kit's mode.
+`make weight` (hoytrim/weight.py, templates/benches/weight.sp.j2) renders
+the seven cell netlists, instantiates trimamp with a nodeset of 23
+amplifier nodes from the sizer's operating point, runs one op under
+/usr/bin/time -v, and proves the state as in section 5. Table 8 lists the
+block's size and its weight.
+
+| netlists | transistor instances (switch row, multiplexer) | wall time | CPU time | largest resident set |
+|---|---|---|---|---|
+| this change | 242 (80, 12) | 1.19 to 1.92 s | 1.18 to 1.91 s | 239 MB |
+| commit 08e3829 | 2,802 (2,410, 242) | 10.05 s | 10.04 s | 2,342 MB |
+
+The figures of this change are three runs of `taskset -c 3 make weight`
+and the tt row of `make supply JOBS=3`, on 2026-12-25; those of commit
+08e3829 are one run of the same bench on that commit's committed netlists
+and amplifier record, the same day. Both targets are met. The kit's models
+alone, with one resistor in place of the block, load in 0.21 s and 18 MB.
+The test holds the resident set that /usr/bin/time reports against the
+kernel's own count of the run's children within 5 %
+(tests/test_weight.py). The wall time is not a gate of CI, because it
+depends on the machine.

@@ -130,23 +130,27 @@ itself.
 
 ## 3. Predictions
 
-Table 3 lists the sizer's figures of the 1.1 code (design/tia.json).
+Table 3 lists the sizer's figures of the 1.1 code (design/tia.json, `make
+size` on 2026-12-25, with the gm/ID tables in the kit's own mode and the
+switch row sized by simulation). The sizer does not yet take the tables'
+substrate conductance (gsub) at its nodes, so its loop gain at the ff
+corners is the channel's alone (section 4).
 
 | corner | DC loop gain (dB) | DM crossover (MHz) | PM DM (deg) | CM crossover (MHz) | PM CM (deg) | least VDS - VDSAT (mV) |
 |---|---|---|---|---|---|---|
-| tt | 95.4 | 2.36 | 77.9 | 2.02 | 74.1 | 176 |
-| tt_cold_lv | 97.9 | 3.15 | 83.5 | 2.20 | 78.5 | 127 |
-| tt_cold_hv | 98.1 | 2.93 | 82.9 | 2.20 | 78.4 | 189 |
-| tt_hot_lv | 89.0 | 1.78 | 71.3 | 1.78 | 68.8 | 139 |
-| tt_hot_hv | 89.6 | 1.75 | 70.5 | 1.78 | 68.6 | 138 |
-| ss_cold_lv | 99.9 | 3.28 | 88.3 | 2.04 | 82.0 | 93 |
-| ss_cold_hv | 96.4 | 3.03 | 78.7 | 2.39 | 74.1 | 151 |
-| ss_hot_lv | 87.6 | 1.72 | 67.1 | 1.88 | 64.4 | 122 |
-| ss_hot_hv | 90.9 | 1.89 | 75.2 | 1.68 | 72.7 | 117 |
-| ff_cold_lv | 95.7 | 3.07 | 78.7 | 2.39 | 74.3 | 140 |
-| ff_cold_hv | 99.4 | 2.85 | 87.2 | 2.04 | 81.9 | 226 |
-| ff_hot_lv | 87.3 | 1.87 | 74.8 | 1.68 | 72.5 | 85 |
-| ff_hot_hv | 87.4 | 1.66 | 65.5 | 1.89 | 64.2 | 123 |
+| tt | 95.3 | 2.22 | 75.0 | 2.06 | 76.2 | 175 |
+| tt_cold_lv | 97.9 | 2.82 | 81.4 | 2.24 | 80.5 | 127 |
+| tt_cold_hv | 98.1 | 2.67 | 80.7 | 2.24 | 80.4 | 187 |
+| tt_hot_lv | 89.0 | 1.74 | 68.0 | 1.81 | 70.8 | 141 |
+| tt_hot_hv | 89.6 | 1.72 | 67.3 | 1.81 | 70.7 | 139 |
+| ss_cold_lv | 100.1 | 2.78 | 85.9 | 2.07 | 83.9 | 95 |
+| ss_cold_hv | 96.5 | 2.85 | 77.2 | 2.43 | 76.2 | 150 |
+| ss_hot_lv | 87.6 | 1.70 | 62.8 | 1.92 | 66.5 | 121 |
+| ss_hot_hv | 91.0 | 1.83 | 73.2 | 1.72 | 74.8 | 119 |
+| ff_cold_lv | 95.6 | 2.87 | 77.0 | 2.43 | 76.3 | 141 |
+| ff_cold_hv | 99.2 | 2.50 | 84.2 | 2.07 | 83.9 | 224 |
+| ff_hot_lv | 87.5 | 1.81 | 72.8 | 1.71 | 74.6 | 87 |
+| ff_hot_hv | 87.2 | 1.66 | 61.6 | 1.93 | 66.3 | 122 |
 
 The DC loop gain is least at the hot corners, where gds rises. The end-gain
 budget of the network takes these loop gains in place of its 86 dB target
@@ -190,10 +194,17 @@ the states are settled by a transient. These transients use Gear
 integration, because with trapezoidal steps three corners stopped on
 "timestep too small".
 
-The runs use no compatibility mode of ngspice, as signoff and the gm/ID
-tables do. A first run of the study with ngbehavior=hs read 8.6 dB less
-loop gain at ff_hot_hv than the same deck in the default mode (92.4 against
-101.0 dB, the amplifier alone on ideal resistors, one run each).
+Every run now reads the kit in the kit's own mode, `set ngbehavior=hsa`
+and `set ng_nomodcheck` in the run's .spiceinit, as the kit's ngspice init
+file and signoff do. The figures of sections 5 to 9 were made before that
+change, in ngspice's default mode, which takes the lower of two bins where
+a device sits on a bin edge (W 5 um, L 1 or 2 um), while hsa takes the
+upper. The upper pfet bin carries impact-ionization current, which the
+cascoded first stage does not divide down: in the kit's mode the landed
+amplifier reads 81.9 dB of DC loop gain at ff_hot_hv (CM 79.6 dB), under
+the 86 dB target, and tt reads the same in both modes ("hoytrim: design
+review", fifth review, finding M1). The amplifier is re-sized and the
+study re-run in the kit's mode next (pending row hoytrim:tia:sizer).
 
 ## 5. Results at the 13 corners
 
@@ -225,10 +236,13 @@ least DC loop gain and CM phase margin are taken over the three codes.
   71.9 deg or more in the CM loop (target 60 deg), and the 2 kHz reading
   at most 0.0019 LSB (target 0.25 LSB).
 - The supply current at tt is 27.9 uA against the target of 34 uA. At the
-  hot corners the switch row's bit drivers draw the rest: with the amplifier
-  left out, rnet alone drew 95 uA from vdd at ff_hot_hv with all bits at
-  1 (one run with ngbehavior=hs, not kept). The specification states the
-  supply current at tt, 27 C only.
+  hot corners the switch row's bit drivers, then at L 0.15 um, drew the
+  rest: with the amplifier left out, rnet alone drew 95 uA from vdd at
+  ff_hot_hv with all bits at 1 (one run with ngbehavior=hs, not kept). The
+  drivers are now at L 0.35 um, and the whole block draws at most
+  28.95 uA at the 13 corners ("Switches and sign multiplexer of trimamp",
+  section 5). The specification states the supply current at tt, 27 C
+  only.
 - The complex error |G(2 kHz) - G(DC)| is 1.6 to 2.5 LSB. The C_FB pole,
   near 1 MHz with 1.25 pF across 135 kOhm, sets it.
 - The end gains lie within 0.00007 of 1.1 and within 0.00009 of 0.9 at
@@ -236,8 +250,10 @@ least DC loop gain and CM phase margin are taken over the three codes.
 
 ## 6. Predictions against the bench
 
-Table 5 sets the sizer's loop figures of the 1.1 code (Table 3) beside the
-bench's (Table 4 and tests/cases/tia_study.json). The error is the bench's
+Table 5 sets the sizer's loop figures of the 1.1 code, from its record
+of commit 08e3829 (made with the default mode's gm/ID tables and the
+earlier switch row), beside the bench's (Table 4 and
+tests/cases/tia_study.json), which ran on the same design. The error is the bench's
 figure over the prediction, less 1, where a percentage is given.
 
 | corner | DC loop gain, predicted / bench (dB) | DM crossover, predicted / bench (MHz) | PM DM, predicted / bench (deg) | CM crossover, predicted / bench (MHz) | PM CM, predicted / bench (deg) |
