@@ -184,16 +184,18 @@ Table 2 lists the case of the second review of the plan that held.
        "hoytrim: architecture", section 1, item 8 at every corner: n and f
        chains as p parallel strings, k in half units. With the sized
        multiplexer it chose n = f = 6, k = 58.5, p = 4 and units of
-       2.85 x 31.48 um. Fixed in the design, with the study's figure at
+       2.85 x 31.28 um (make size, 2026-12-25, with the switch row sized
+       by simulation). Fixed in the design, with the study's figure at
        ss_cold_lv in a pending row.
        The project's rows of both end gains over the mc bench's 40 samples
        (gain_high_mismatch and gain_low_mismatch, at tt and ss_cold_lv) are
        written in signoff/trimamp.toml and wait for the mc bench.
-     - The end-gain study of the design (commit 2be3c36, 2026-12-24), 400
-       samples at tt and 400 at ss_cold_lv with the multiplexer's R_on of
-       the record: sigma of gain_high 0.000517 and 0.000528 against 0.000527
-       predicted, no part outside either limit, and budgets of 0.001554 and
-       0.001711 against 0.0017 with the solver's switch and loop terms. The
+     - The end-gain study of the design (make endgain, 2026-12-25, the kit
+       in its own mode), 400 samples at tt and 400 at ss_cold_lv with the
+       multiplexer's R_on of the record: no part outside either limit, and
+       budgets of 0.001562 and 0.001711 against 0.0017 with the solver's
+       switch and loop terms (the study of commit 2be3c36 read 0.001554 and
+       0.001711). The
        second lies 0.000011 past the budget, within the spread of a
        400-sample estimate ("End gains under resistor mismatch", section 5),
        and stays in the reason of pending row
@@ -280,9 +282,9 @@ Table 3 lists the findings of the review of the end-gain change.
        corner. Fixed.
      - The nominal term in test_point_of_review_e1_is_refused_near_0_00178.
        The study at 13 corners: 89.0 dB or more of loop gain ("Amplifier of
-       trimamp", section 5). The budget with the amplifier, 0.001655 at
-       ss_cold_lv (design/ladder.json, "End gains under resistor mismatch",
-       section 5).
+       trimamp", section 5). The budget with the amplifier, 0.001656 at
+       ss_cold_lv (design/ladder.json of make size on 2026-12-25, "End
+       gains under resistor mismatch", section 5).
 
 
 4. Third review: the own layout check

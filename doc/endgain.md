@@ -27,6 +27,7 @@ The bench templates/benches/endgain_mc.sp.j2 holds the array build/cells/rarray.
   In the mismatch sections every unit draws its own mismatch (AGAUSS per instance).
 - The multiplexer can be a resistor (`--r-mux`). ngspice holds the kit's resistor flat over temperature, so the bench scales the resistor by the kit's R_U over the model card's R_U at the corner. R_mux / R_U is then the model card's, as in the solver's budget.
 - Each run has its own folder in the study folder (nominal, sNNN) and one thread.
+  Its .spiceinit reads the kit in the kit's own mode (set ngbehavior=hsa, set ng_nomodcheck).
   The runs share a pool of at most one run per core.
 - The study folder is build/runs/endgain_CORNER, or build/runs/endgain_CORNER_nf with `--only-nf` (section 1.2).
 
@@ -93,65 +94,86 @@ Table 1 lists the studies, each of 400 samples, run with ngspice-45.
 | first solved array, ss_cold_lv | the same | `... --seed 2 --corner ss_cold_lv --r-mux 2000` | a562329 | 2026-12-24 16:39 UTC | 54 s, 8 runs at once |
 | design of 23d084f, tt | n = f = 6, k = 58.5, p = 4, 2.85 x 31.57 um | `python -m hoytrim.endgain --samples 400 --seed 1 --corner tt --r-mux-of-record --jobs 4` | 23d084f | 2026-12-24 17:17 UTC | 125 s, 4 runs at once |
 | design of 23d084f, ss_cold_lv | the same | `... --seed 2 --corner ss_cold_lv --r-mux-of-record --jobs 4` | 23d084f | 2026-12-24 17:19 UTC | 123 s, 4 runs at once |
-| design, tt | n = f = 6, k = 58.5, p = 4, 2.85 x 31.48 um | `python -m hoytrim.endgain --samples 400 --seed 1 --corner tt --r-mux-of-record --jobs 4` | 2be3c36 | 2026-12-24 21:09 UTC | about 7 min, 4 runs at once beside 8 runs of the codes bench |
-| design, ss_cold_lv | the same | `... --seed 2 --corner ss_cold_lv --r-mux-of-record --jobs 4` | 2be3c36 | 2026-12-24 21:17 UTC | about 3.5 min, the same |
+| design of 2be3c36, tt | n = f = 6, k = 58.5, p = 4, 2.85 x 31.48 um | `python -m hoytrim.endgain --samples 400 --seed 1 --corner tt --r-mux-of-record --jobs 4` | 2be3c36 | 2026-12-24 21:09 UTC | about 7 min, 4 runs at once beside 8 runs of the codes bench |
+| design of 2be3c36, ss_cold_lv | the same | `... --seed 2 --corner ss_cold_lv --r-mux-of-record --jobs 4` | 2be3c36 | 2026-12-24 21:17 UTC | about 3.5 min, the same |
+| design, tt | n = f = 6, k = 58.5, p = 4, 2.85 x 31.28 um | `python -m hoytrim.endgain --samples 400 --seed 1 --corner tt --r-mux-of-record` | 08e3829 and its working tree | 2026-12-25 04:59 UTC | about 106 s, 4 runs at once |
+| design, ss_cold_lv | the same | `... --seed 2 --corner ss_cold_lv --r-mux-of-record` | 08e3829 and its working tree | 2026-12-25 05:01 UTC | about 105 s, 4 runs at once |
 
 The provisional studies ran the deck of that day, with the two end codes only and the kit's section read through .lib, which takes about 5 s of each run.
 The first solved array held the multiplexer at 2 kOhm at every corner, as its record did.
-The design's studies take the multiplexer's R_on at the corner from the design record: 61.3 ohm at tt and 1,942 ohm at ss_cold_lv, the mean over the dc bench's two input levels ("Switches and sign multiplexer of trimamp", section 2.3).
-The studies of commit 23d084f ran the design before the multiplexer was sized for that mean, with 18 instances, 81.7 ohm at tt and 1,985 ohm at ss_cold_lv, and units of 2.85 x 31.57 um.
+The design's studies take the multiplexer's R_on at the corner from the design record: 103.3 ohm at tt and 1,835 ohm at ss_cold_lv, the mean over the dc bench's two input levels, for a multiplexer of 7 fingers of 10 um sized by simulation ("Switches and sign multiplexer of trimamp", sections 2.2 and 2.3).
+They ran under `make endgain` on four cores, so the pool held 4 runs at once without `--jobs`.
+The working tree held the design records of `make size` on 2026-12-25, which are those of commit 5bd1573, and every run read the kit in the kit's own mode (section 1).
+The studies of commit 2be3c36 took 61.3 ohm at tt and 1,942 ohm at ss_cold_lv, for a multiplexer of 25 instances of 5 um sized by the gm/ID tables of ngspice's default mode, and their runs read the kit in that default mode.
+The studies of commit 23d084f ran the design before the multiplexer was sized for the mean over the two input levels, with 18 instances, 81.7 ohm at tt and 1,985 ohm at ss_cold_lv, and units of 2.85 x 31.57 um.
 Sample i of a study ran with `.option seed` 10000 S + i (section 1.1).
 
 Not run: the other corners, real switches and amplifier, layout gradients, and wire resistance of the drawn array.
 
 ## 5. The solved arrays
 
-Table 2 lists the results of both studies of the design (commit 2be3c36) beside the solver's prediction for the same bench.
+Table 2 lists the results of both studies of the design (commit 08e3829 and its working tree, 2026-12-25) beside the solver's prediction for the same bench.
+The nominal is that of each study's nominal run (nominal/endgain.raw in the study folder), and the mean and sigma are taken from its endgain.csv.
+The prediction is the study's pred. column, recomputed to more decimals from the same record with the study's own functions (solver.bench_prediction with the bench's multiplexer resistor).
 
 | corner | figure | nominal | mean | predicted mean | sigma | predicted sigma | outside of 400 |
 |---|---|---|---|---|---|---|---|
-| tt | gain_high | 1.10005 | 1.100062 | 1.10004 | 0.000517 | 0.000527 | 0 |
-| tt | gain_low | 0.89996 | 0.899969 | 0.89995 | 0.000470 | 0.000478 | 0 |
-| tt | carry_up (LSB) | 0.99656 | 1.00105 | 1 | 0.0973 | 0.0978 | |
-| tt | carry_down (LSB) | 1.00733 | 1.00117 | 1 | 0.0978 | 0.0978 | |
-| tt | zero_step (LSB) | 1.00002 | 1.00002 | 1 | 0.00401 | 0.00397 | |
-| ss_cold_lv | gain_high | 1.09993 | 1.099938 | 1.09994 | 0.000528 | 0.000527 | 0 |
-| ss_cold_lv | gain_low | 0.90005 | 0.900043 | 0.90005 | 0.000478 | 0.000478 | 0 |
-| ss_cold_lv | carry_up (LSB) | 0.99924 | 1.00273 | 1 | 0.1040 | 0.0978 | |
-| ss_cold_lv | carry_down (LSB) | 1.00027 | 1.00268 | 1 | 0.1039 | 0.0978 | |
-| ss_cold_lv | zero_step (LSB) | 1.00004 | 0.99983 | 1 | 0.00418 | 0.00397 | |
+| tt | gain_high | 1.100048 | 1.100058 | 1.100040 | 0.000519 | 0.000529 | 0 |
+| tt | gain_low | 0.899953 | 0.899972 | 0.899952 | 0.000471 | 0.000479 | 0 |
+| tt | carry_up (LSB) | 0.99646 | 1.00117 | 1.00000 | 0.0980 | 0.0981 | |
+| tt | carry_down (LSB) | 1.00684 | 1.00096 | 1.00000 | 0.0980 | 0.0981 | |
+| tt | zero_step (LSB) | 0.99997 | 1.00002 | 1.00000 | 0.00402 | 0.00398 | |
+| ss_cold_lv | gain_high | 1.099946 | 1.099943 | 1.099947 | 0.000530 | 0.000529 | 0 |
+| ss_cold_lv | gain_low | 0.900042 | 0.900038 | 0.900045 | 0.000480 | 0.000479 | 0 |
+| ss_cold_lv | carry_up (LSB) | 0.99942 | 1.00270 | 1.00000 | 0.1044 | 0.0981 | |
+| ss_cold_lv | carry_down (LSB) | 1.00202 | 1.00261 | 1.00000 | 0.1041 | 0.0981 | |
+| ss_cold_lv | zero_step (LSB) | 0.99998 | 0.99983 | 1.00000 | 0.00419 | 0.00398 | |
 
 - No part of either study falls outside the limits of either end gain.
-  The extreme parts reach 1.098100 and 1.101707 for gain_high, and 0.898378 and 0.901479 for gain_low.
-- The simulated sigma of the end gains lies within 2 % of the prediction, inside the standard error of 3.5 % at 400 samples.
-- The simulated sigma of the carry steps lies within 0.5 % of the prediction at tt and 6 % above it at ss_cold_lv.
+  The extreme parts reach 1.098100 (ss_cold_lv) and 1.101715 (tt) for gain_high, and 0.898367 and 0.901479 (both ss_cold_lv) for gain_low.
+- The simulated sigma of the end gains lies within 2.0 % of the prediction, inside the standard error of 3.5 % at 400 samples.
+  It is 2.0 % (gain_high) and 1.6 % (gain_low) below the prediction at tt, and 0.2 % and 0.1 % above it at ss_cold_lv.
+- The simulated sigma of the carry steps lies within 0.1 % of the prediction at tt and 6.1 to 6.5 % above it at ss_cold_lv.
+  That of zero_step lies 1.1 % above the prediction at tt and 5.2 % above it at ss_cold_lv.
   The two studies draw different parts (seeds 1 and 2).
-- The nominal steps depart from 1 LSB by up to 0.0073 LSB (carry_down at tt), which is 1.2e-5 of gain. The resistor's voltage and substrate terms in the kit's model are not in the solver's network.
+- The nominal steps depart from 1 LSB by up to 0.0068 LSB (carry_down at tt), which is 1.1e-5 of gain. The resistor's voltage and substrate terms in the kit's model are not in the solver's network.
 
-Table 3 sets the budget of the design record beside the same sum taken from the studies.
+Table 3 sets the budget of the design record (design/ladder.json, predicted.corners) beside the same sum taken from the studies.
 The bench has ideal switches and an ideal amplifier, so the solver's switch and loop-gain terms of the corner (the record's) are added to the simulated mean.
 The budget is |mean - centre| + 3 sigma against 0.0017.
 
 | corner | figure | simulated mean + switch + loop | 3 sigma | budget from the study | budget of the record |
 |---|---|---|---|---|---|
-| tt | gain_high | 1.099998 | 0.001551 | 0.001554 | 0.001598 |
-| tt | gain_low | 0.899932 | 0.001411 | 0.001479 | 0.001517 |
-| ss_cold_lv | gain_high | 1.099874 | 0.001585 | 0.001711 | 0.001700 |
-| ss_cold_lv | gain_low | 0.900007 | 0.001434 | 0.001441 | 0.001451 |
+| tt | gain_high | 1.099994 | 0.001556 | 0.001562 | 0.001607 |
+| tt | gain_low | 0.899936 | 0.001414 | 0.001479 | 0.001519 |
+| ss_cold_lv | gain_high | 1.099879 | 0.001590 | 0.001711 | 0.001700 |
+| ss_cold_lv | gain_low | 0.900002 | 0.001440 | 0.001442 | 0.001450 |
 
 At ss_cold_lv, the corner where the record's budget is largest, the study's gain_high reads 0.001711, 0.000011 past the budget of 0.0017.
-The record sits on the budget by construction, and the study's figure carries the spread of a 400-sample estimate: about 0.00003 on the mean and 0.00006 on 3 sigma.
-The difference lies inside that spread (the simulated mean is 0.000008 below the predicted one, 0.3 standard errors, and the sigma 0.2 % above it) and inside the reserve of 0.0003 that the budget keeps below the specification's limit of 0.002.
+The record sits on the budget by construction (0.0016999), and the study's figure carries the spread of a 400-sample estimate: about 0.00003 on the mean and 0.00006 on 3 sigma.
+The difference lies inside that spread and inside the reserve of 0.0003 that the budget keeps below the specification's limit of 0.002.
+The simulated mean with the switch and loop terms is 0.000008 below the record's mean, 0.3 standard errors, and the sigma is 0.2 % above the prediction.
 It is not a pass of the budget, so the pending row of the 40-sample row gain_high_mismatch (trimamp:spec:gain_high_mismatch*), whose budget it is, carries it with this figure.
 
-The loop-gain term above is that of the 86 dB target. The amplifier sizer predicts a DC loop gain of 99.9 dB at ss_cold_lv and 95.4 dB at tt ("Amplifier of trimamp", section 3), and `make size` re-runs the record's budget with the predicted loop gain of every corner (design/ladder.json, predicted.with_amplifier): 0.001655 at ss_cold_lv and 0.001611 at tt.
-With the same loop-gain terms the studies read 0.001667 at ss_cold_lv and 0.001586 at tt, inside the budget.
-These two figures were computed from the same csv files and the loop terms of design/ladder.json with Python's statistics module, on commit acb80fb's amplifier record.
-The bench's loop gain at ss_cold_lv is 0.8 dB above the prediction ("Amplifier of trimamp", section 6), so the prediction is the smaller of the two.
-At tt the study reads 0.001554 against 0.001598.
-The figures of Table 3 were computed from the studies' build/runs/endgain_tt/endgain.csv and build/runs/endgain_ss_cold_lv/endgain.csv with Python's statistics module, and from design/ladder.json.
+The loop-gain terms of Table 3 are those of the 86 dB target.
+The amplifier sizer predicts a DC loop gain of 95.3 dB at tt and 100.1 dB at ss_cold_lv (design/tia.json, "Amplifier of trimamp", section 3), and `make size` re-runs the record's budget with the predicted loop gain of every corner (design/ladder.json, predicted.with_amplifier).
+Table 4 takes the studies' budgets again with those loop terms in place of the target's.
 
-The studies of commit 23d084f (18 instances in the multiplexer, units of 2.85 x 31.57 um) gave a sigma of gain_high of 0.000516 at tt and 0.000527 at ss_cold_lv against 0.000527 predicted, no part outside either limit, and budgets from the study of 0.001553 and 0.001710 against the record's 0.001598 and 0.001700.
+| corner | figure | loop gain (dB) | loop term | budget from the study | budget of the record |
+|---|---|---|---|---|---|
+| tt | gain_high | 95.3 | -0.000019 | 0.001587 | 0.001613 |
+| tt | gain_low | 95.3 | -0.000015 | 0.001449 | 0.001497 |
+| ss_cold_lv | gain_high | 100.1 | -0.000011 | 0.001667 | 0.001656 |
+| ss_cold_lv | gain_low | 100.1 | -0.000009 | 0.001478 | 0.001486 |
+
+With the amplifier's loop gains every budget from the studies lies inside 0.0017, the largest being 0.001667 for gain_high at ss_cold_lv.
+"Amplifier of trimamp", section 6, compares the sizer's record of commit 08e3829 with the amplifier's study bench, which read the DC loop gain 0.8 to 3.0 dB above that prediction at every corner (100.7 dB against 99.9 dB at ss_cold_lv), so the predicted loop gain is the smaller of the two.
+The figures of Tables 3 and 4 were computed from the studies' build/runs/endgain_tt/endgain.csv and build/runs/endgain_ss_cold_lv/endgain.csv with Python's statistics module (sample standard deviation), and from design/ladder.json of `make size` on 2026-12-25.
+
+The studies of commit 2be3c36 (multiplexer of 25 instances of 5 um, 61.3 ohm at tt and 1,942 ohm at ss_cold_lv, units of 2.85 x 31.48 um, the kit in ngspice's default mode) gave a sigma of gain_high of 0.000517 at tt and 0.000528 at ss_cold_lv against 0.000527 predicted, no part outside either limit, and budgets from the study of 0.001554 and 0.001711 against 0.001598 and 0.001700 of that commit's record.
+With the loop gains of the amplifier record of commit acb80fb (95.4 dB at tt and 99.9 dB at ss_cold_lv) they read 0.001586 and 0.001667 against 0.001611 and 0.001655, the budgets with those loop gains in the ladder record of commit 1b2df39.
+
+The studies of commit 23d084f (18 instances in the multiplexer, units of 2.85 x 31.57 um) gave a sigma of gain_high of 0.000516 at tt and 0.000527 at ss_cold_lv against 0.000527 predicted, no part outside either limit, and budgets from the study of 0.001553 and 0.001710 against 0.001598 and 0.001700 of that commit's record.
 
 The first solved array (n = f = 5, multiplexer held at 2 kOhm) gave a sigma of gain_high of 0.000525 at tt and 0.000534 at ss_cold_lv against 0.000541 predicted, no part outside either limit, and budgets from the study of 0.001619 and 0.001656 against its record's 0.001626 and 0.001663.
 

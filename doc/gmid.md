@@ -81,7 +81,7 @@ section through `.lib`.
 
 Every run reads the kit in the kit's own mode. The run's `.spiceinit` holds
 `set ngbehavior=hsa` and `set ng_nomodcheck`, the two settings of the kit's
-own init file `libs.tech/ngspice/spinit` (`KIT_MODE` in `hoytrim/spice.py`),
+own init file `libs.tech/ngspice/spinit` (`KIT_MODE` in `hoytrim/kit.py`),
 and the table header's mode line repeats them. A deck or init line that sets
 another mode is refused. The mode matters here because every device of the
 tables sits on a bin edge. W 5 um is an edge of the width bins, and L 0.15,
