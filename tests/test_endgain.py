@@ -208,6 +208,11 @@ def test_option_seed_repeats_and_separates(mc, rec, array, runs):
     assert len({r["gain_high"] for r in results}) == SAMPLES
 
 
+def test_deck_runs_the_gain_tolerances(rec, array):
+    deck = endgain.render(rec, Kit(), array.resolve(), True, seed=endgain.sample_seed(SEED, 1))
+    assert "\n.option reltol=1e-6 vntol=1e-9\n" in deck
+
+
 def test_unknown_corner_fails():
     with pytest.raises(endgain.EndgainError, match="unknown corner 'nokit_hot'"):
         endgain.corner_named("nokit_hot")

@@ -25,6 +25,7 @@ The bench templates/benches/endgain_mc.sp.j2 holds the array build/cells/rarray.
   The steps carry_up (31 to 32, b6 = 0), carry_down (32 to 31, b6 = 1) and zero_step (b6 = 1 to b6 = 0 at magnitude 0) are taken in the part's own LSB, (gain_high - gain_low) / 127, as the specification takes them.
 - The corner is one of the specification's. The deck holds the lines of the kit's section for its process, nominal or with mismatch (tt and tt_mm, ss and ss_mm, ff and ff_mm), with the parameter files of the corner's resistor and capacitor corners ("hoytrim: kit", Kit.corner_lines). The kit has a mismatch section for every process.
   In the mismatch sections every unit draws its own mismatch (AGAUSS per instance).
+- The deck sets `.option reltol=1e-6 vntol=1e-9`, the tolerances of the gain benches, because at ngspice's defaults a Monte Carlo op of the block read one end gain 1.4e-3 off ("hoytrim: design review", fifth review, finding M3).
 - The multiplexer can be a resistor (`--r-mux`). ngspice holds the kit's resistor flat over temperature, so the bench scales the resistor by the kit's R_U over the model card's R_U at the corner. R_mux / R_U is then the model card's, as in the solver's budget.
 - Each run has its own folder in the study folder (nominal, sNNN) and one thread.
   Its .spiceinit reads the kit in the kit's own mode (set ngbehavior=hsa, set ng_nomodcheck).
@@ -96,14 +97,17 @@ Table 1 lists the studies, each of 400 samples, run with ngspice-45.
 | design of 23d084f, ss_cold_lv | the same | `... --seed 2 --corner ss_cold_lv --r-mux-of-record --jobs 4` | 23d084f | 2026-12-24 17:19 UTC | 123 s, 4 runs at once |
 | design of 2be3c36, tt | n = f = 6, k = 58.5, p = 4, 2.85 x 31.48 um | `python -m hoytrim.endgain --samples 400 --seed 1 --corner tt --r-mux-of-record --jobs 4` | 2be3c36 | 2026-12-24 21:09 UTC | about 7 min, 4 runs at once beside 8 runs of the codes bench |
 | design of 2be3c36, ss_cold_lv | the same | `... --seed 2 --corner ss_cold_lv --r-mux-of-record --jobs 4` | 2be3c36 | 2026-12-24 21:17 UTC | about 3.5 min, the same |
-| design, tt | n = f = 6, k = 58.5, p = 4, 2.85 x 31.28 um | `python -m hoytrim.endgain --samples 400 --seed 1 --corner tt --r-mux-of-record` | 08e3829 and its working tree | 2026-12-25 04:59 UTC | about 106 s, 4 runs at once |
-| design, ss_cold_lv | the same | `... --seed 2 --corner ss_cold_lv --r-mux-of-record` | 08e3829 and its working tree | 2026-12-25 05:01 UTC | about 105 s, 4 runs at once |
+| design, tt | n = f = 6, k = 58.5, p = 4, 2.85 x 31.28 um | `python -m hoytrim.endgain --samples 400 --seed 1 --corner tt --r-mux-of-record` | d44b710 with the bench's tolerances | 2026-12-25 05:12 UTC | about 111 s, 4 runs at once |
+| design, ss_cold_lv | the same | `... --seed 2 --corner ss_cold_lv --r-mux-of-record` | d44b710 with the bench's tolerances | 2026-12-25 05:13 UTC | about 114 s, 4 runs at once |
 
 The provisional studies ran the deck of that day, with the two end codes only and the kit's section read through .lib, which takes about 5 s of each run.
 The first solved array held the multiplexer at 2 kOhm at every corner, as its record did.
 The design's studies take the multiplexer's R_on at the corner from the design record: 103.3 ohm at tt and 1,835 ohm at ss_cold_lv, the mean over the dc bench's two input levels, for a multiplexer of 7 fingers of 10 um sized by simulation ("Switches and sign multiplexer of trimamp", sections 2.2 and 2.3).
-They ran under `make endgain` on four cores, so the pool held 4 runs at once without `--jobs`.
-The working tree held the design records of `make size` on 2026-12-25, which are those of commit 5bd1573, and every run read the kit in the kit's own mode (section 1).
+They ran under `make endgain` on four cores, so the pool held 4 runs at once without `--jobs`, and the whole make took 3 min 48 s.
+The working tree of commit d44b710 held the bench's tolerances (section 1), not yet committed, and the design records of `make size` on 2026-12-25, which are those of commit 5bd1573 and unchanged in d44b710.
+Every run read the kit in the kit's own mode (section 1).
+The earlier studies of Table 1 ran at ngspice's default tolerances.
+The design's studies set reltol 1e-6 and vntol 1e-9, and the same two studies at ngspice's default tolerances (started 2026-12-25 04:59 and 05:01 UTC, not kept) read every sample's end gains within 7.8e-6 and its carry steps within 0.0036 LSB of these.
 The studies of commit 2be3c36 took 61.3 ohm at tt and 1,942 ohm at ss_cold_lv, for a multiplexer of 25 instances of 5 um sized by the gm/ID tables of ngspice's default mode, and their runs read the kit in that default mode.
 The studies of commit 23d084f ran the design before the multiplexer was sized for the mean over the two input levels, with 18 instances, 81.7 ohm at tt and 1,985 ohm at ss_cold_lv, and units of 2.85 x 31.57 um.
 Sample i of a study ran with `.option seed` 10000 S + i (section 1.1).
@@ -112,31 +116,31 @@ Not run: the other corners, real switches and amplifier, layout gradients, and w
 
 ## 5. The solved arrays
 
-Table 2 lists the results of both studies of the design (commit 08e3829 and its working tree, 2026-12-25) beside the solver's prediction for the same bench.
+Table 2 lists the results of both studies of the design (commit d44b710 with the bench's tolerances, started 2026-12-25 05:12 and 05:13 UTC) beside the solver's prediction for the same bench.
 The nominal is that of each study's nominal run (nominal/endgain.raw in the study folder), and the mean and sigma are taken from its endgain.csv.
 The prediction is the study's pred. column, recomputed to more decimals from the same record with the study's own functions (solver.bench_prediction with the bench's multiplexer resistor).
 
 | corner | figure | nominal | mean | predicted mean | sigma | predicted sigma | outside of 400 |
 |---|---|---|---|---|---|---|---|
 | tt | gain_high | 1.100048 | 1.100058 | 1.100040 | 0.000519 | 0.000529 | 0 |
-| tt | gain_low | 0.899953 | 0.899972 | 0.899952 | 0.000471 | 0.000479 | 0 |
-| tt | carry_up (LSB) | 0.99646 | 1.00117 | 1.00000 | 0.0980 | 0.0981 | |
-| tt | carry_down (LSB) | 1.00684 | 1.00096 | 1.00000 | 0.0980 | 0.0981 | |
-| tt | zero_step (LSB) | 0.99997 | 1.00002 | 1.00000 | 0.00402 | 0.00398 | |
+| tt | gain_low | 0.899956 | 0.899972 | 0.899952 | 0.000471 | 0.000479 | 0 |
+| tt | carry_up (LSB) | 0.99673 | 1.00118 | 1.00000 | 0.0980 | 0.0981 | |
+| tt | carry_down (LSB) | 1.00842 | 1.00093 | 1.00000 | 0.0980 | 0.0981 | |
+| tt | zero_step (LSB) | 0.99998 | 1.00002 | 1.00000 | 0.00402 | 0.00398 | |
 | ss_cold_lv | gain_high | 1.099946 | 1.099943 | 1.099947 | 0.000530 | 0.000529 | 0 |
 | ss_cold_lv | gain_low | 0.900042 | 0.900038 | 0.900045 | 0.000480 | 0.000479 | 0 |
-| ss_cold_lv | carry_up (LSB) | 0.99942 | 1.00270 | 1.00000 | 0.1044 | 0.0981 | |
-| ss_cold_lv | carry_down (LSB) | 1.00202 | 1.00261 | 1.00000 | 0.1041 | 0.0981 | |
+| ss_cold_lv | carry_up (LSB) | 0.99942 | 1.00274 | 1.00000 | 0.1044 | 0.0981 | |
+| ss_cold_lv | carry_down (LSB) | 1.00202 | 1.00266 | 1.00000 | 0.1040 | 0.0981 | |
 | ss_cold_lv | zero_step (LSB) | 0.99998 | 0.99983 | 1.00000 | 0.00419 | 0.00398 | |
 
 - No part of either study falls outside the limits of either end gain.
-  The extreme parts reach 1.098100 (ss_cold_lv) and 1.101715 (tt) for gain_high, and 0.898367 and 0.901479 (both ss_cold_lv) for gain_low.
+  The extreme parts reach 1.098100 (ss_cold_lv) and 1.101717 (tt) for gain_high, and 0.898367 and 0.901479 (both ss_cold_lv) for gain_low.
 - The simulated sigma of the end gains lies within 2.0 % of the prediction, inside the standard error of 3.5 % at 400 samples.
   It is 2.0 % (gain_high) and 1.6 % (gain_low) below the prediction at tt, and 0.2 % and 0.1 % above it at ss_cold_lv.
-- The simulated sigma of the carry steps lies within 0.1 % of the prediction at tt and 6.1 to 6.5 % above it at ss_cold_lv.
+- The simulated sigma of the carry steps lies 0.1 % below the prediction at tt and 6.1 to 6.5 % above it at ss_cold_lv.
   That of zero_step lies 1.1 % above the prediction at tt and 5.2 % above it at ss_cold_lv.
   The two studies draw different parts (seeds 1 and 2).
-- The nominal steps depart from 1 LSB by up to 0.0068 LSB (carry_down at tt), which is 1.1e-5 of gain. The resistor's voltage and substrate terms in the kit's model are not in the solver's network.
+- The nominal steps depart from 1 LSB by up to 0.0084 LSB (carry_down at tt), which is 1.3e-5 of gain. The resistor's voltage and substrate terms in the kit's model are not in the solver's network.
 
 Table 3 sets the budget of the design record (design/ladder.json, predicted.corners) beside the same sum taken from the studies.
 The bench has ideal switches and an ideal amplifier, so the solver's switch and loop-gain terms of the corner (the record's) are added to the simulated mean.
@@ -145,7 +149,7 @@ The budget is |mean - centre| + 3 sigma against 0.0017.
 | corner | figure | simulated mean + switch + loop | 3 sigma | budget from the study | budget of the record |
 |---|---|---|---|---|---|
 | tt | gain_high | 1.099994 | 0.001556 | 0.001562 | 0.001607 |
-| tt | gain_low | 0.899936 | 0.001414 | 0.001479 | 0.001519 |
+| tt | gain_low | 0.899935 | 0.001414 | 0.001479 | 0.001519 |
 | ss_cold_lv | gain_high | 1.099879 | 0.001590 | 0.001711 | 0.001700 |
 | ss_cold_lv | gain_low | 0.900002 | 0.001440 | 0.001442 | 0.001450 |
 
