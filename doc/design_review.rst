@@ -452,14 +452,16 @@ corners cover the three findings.
 
 The minutes are those that .ci/run prints for each stage, on a clean clone
 of main under taskset -c 0,1 with an empty HOME. Table 6 lists the last
-run: commit 94a6273, 2026-12-25, with 18 gm/ID tables, the ladder solver,
-the switch sizer and the amplifier sizer, 7 cell netlists held against
+run: commit 6dddd9a, 2026-12-25, with 18 gm/ID tables in the kit's own
+mode, the ladder solver, the switch sizer (ngspice runs of the gates and
+drivers at 13 corners), the amplifier sizer, 7 cell netlists held against
 their rebuild (rarray, switches, mux, rnet, ota, cmfb and trimamp), 1 cell
 drawn and extracted (rarray, 548 units and 204 dummies, with wire
 resistance), 5 faults, and in the tests the 128-code bench's short runs,
-the probe, start-up and network runs, and the sizer at 13 corners. The
-amplifier's study (make study) is not run in CI. Every ngspice run of the
-project went through spicelib.
+rnet's supply, the weight bench at tt, the probe, start-up and network
+runs, and the sizer at 13 corners. The amplifier's study (make study), the
+full codes study, make weight and make supply are not run in CI. Every
+ngspice run of the project went through spicelib.
 
 .. list-table:: Table 6. Minutes of each stage of .ci/run
    :header-rows: 1
@@ -470,29 +472,33 @@ project went through spicelib.
      - Minutes
    * - install
      - the virtual environment from PyPI
-     - 0.3
+     - 0.4
    * - tests (make test)
-     - 665 tests, 10 of them listed misses (1 of those passed)
-     - 3.5
+     - 797 tests, 11 of them listed misses (1 of those passed)
+     - 3.4
    * - tables (make tables)
      - 18 ngspice runs and the comparison of 18 tables
-     - 0.3
+     - 0.6
    * - size (make size)
-     - the ladder solver's search and the switch sizer, the amplifier
-       sizer (Cc, Rz and C_FB over 13 corners), the network's budget with
-       the amplifier's loop gains, and the three records held equal to the
-       committed ones
-     - 1.0
+     - the ladder solver's search, the switch sizer's runs of the unit,
+       multiplexer and drivers, the amplifier sizer (Cc, Rz and C_FB over
+       13 corners), the network's budget with the amplifier's loop gains,
+       and the three records held equal to the committed ones
+     - 1.8
    * - build (netlists, layout, layout check)
      - 7 netlists, 1 GDS, 1 layout check
-     - 0.0
+     - 0.1
    * - signoff run
      - DRC, LVS and extraction of 1 cell, 7 rebuilt netlists, 5 faults
      - 0.5
    * - whole .ci/run
      -
-     - 5.6
+     - 6.7
 
+The run of commit 94a6273 on 2026-12-25, before the kit's mode and the
+simulated switch row, took 5.6 minutes (665 tests, 3.5 minutes; size 1.0
+minute). The size stage now holds the switch sizer's ngspice runs, and
+the tests hold the cases of the new benches.
 The run of commit 2f2cd81 on 2026-12-24, before the amplifier, took 4.7
 minutes (430 tests, 3.4 minutes).
 The run of commit 7edf568 on the same day, before the switches and the
@@ -573,13 +579,18 @@ judges after it. The last row was found during the repair.
      - One Monte Carlo sample's op at tt read the 0.9 code 1.4e-3 off at
        ngspice's default reltol.
      - high
-     - The codes bench, the switch bench, the weight bench and rnet's
-       supply bench run reltol 1e-6 and vntol 1e-9. The codes bench was
-       re-run at the 13 corners so. The study is re-run at these
-       tolerances with the re-sized amplifier; the mc bench is not built
-       (pending row hoytrim:bench:mc). In part.
-     - tests/test_codes.py, test_deck_of_one_corner. make codes on
-       2026-12-25 ("Switches and sign multiplexer of trimamp", section 3).
+     - The codes bench, the end-gain bench, the switch bench, the weight
+       bench and rnet's supply bench run reltol 1e-6 and vntol 1e-9. The
+       codes bench was re-run at the 13 corners so, and the end-gain
+       studies at tt and ss_cold_lv, whose per-sample gains moved by at
+       most 7.8e-6 from the same studies at ngspice's defaults. The study
+       is re-run at these tolerances with the re-sized amplifier; the mc
+       bench is not built (pending row hoytrim:bench:mc). In part.
+     - tests/test_codes.py, test_deck_of_one_corner, and
+       tests/test_endgain.py, test_deck_runs_the_gain_tolerances. make
+       codes and make endgain on 2026-12-25 ("Switches and sign
+       multiplexer of trimamp", section 3, and "End gains under resistor
+       mismatch", section 4).
    * - M4. The block is too heavy for signoff's runs
      - 2,802 transistor instances, 2,410 of them in the switch row; one
        load in hsa took 26 s and 2.3 GB.
