@@ -48,7 +48,7 @@ gmid-report: venv
 size: venv
 	$(PY) -m hoytrim.solver --out $(RECORD) --switches $(SWITCH)
 	$(PY) -m hoytrim.tia --ladder $(RECORD) --switches $(SWITCH) --out $(TIA)
-	$(PY) -m hoytrim.solver --out $(RECORD) --amplifier $(TIA)
+	$(PY) -m hoytrim.solver --out $(RECORD) --switches $(SWITCH) --amplifier $(TIA)
 
 # cell netlists from the design record
 netlists: venv

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 import argparse
 import datetime
-import json
 import re
 import sys
 import time
@@ -27,9 +26,8 @@ CELL_FILES = ("rarray", "switches", "mux", "rnet")
 BIT_NAMES  = [f"b{i}" for i in range(dnl.BITS)]
 PORTS      = ["inp", "inn", "vgp", "vgn", "fbp", "fbn", "vcm", *BIT_NAMES, "vdd", "vss"]
 
-# supply bench
+# supply bench: signal ports held at vcm
 SIGNALS   = ("inp", "inn", "vgp", "vgn", "fbp", "fbn")
-PRINTED   = re.compile(r"^(\S+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 # bench
 VD        = 0.05                     # V, differential input, +-25 mV about vcm
@@ -120,22 +118,26 @@ def start_gain(code):
     return (low + high) / 2 + sign * (magnitude + 0.5) * (high - low) / (dnl.CODES - 1)
 
 
-def render(corner, kit, cells, codes=ALL, cells_about=None):
-    """The deck of one corner: every code of `codes` in one run, in that order."""
-    codes = code_list(codes)
+def bench_deck(template, corner, kit, cells, cells_about=None, **values):
+    """A bench of rnet's cells at a corner, with the corner's model lines."""
     paths = cell_paths(cells)
-    nodes = {"fbp": "outn", "fbn": "outp"}
-    readback = " + ".join(f"{2 ** i} * @vb{i}[dc]" for i in range(dnl.BITS))
     try:
         model_lines = kit.corner_lines(corner)
     except KitError as err:
         raise CodesError(str(err)) from None
-    return netlist.env().get_template(TEMPLATE).render(
+    return netlist.env().get_template(template).render(
         corner=corner, model_lines=model_lines, cells=[str(p) for p in paths],
-        cells_about=cells_about or str(Path(cells)), codes=[(k, start_gain(k)) for k in codes],
-        bits=dnl.BITS, vcm=corner.vdd / 2, vd=VD, step=STEP,
-        readback=readback, raw=RAW,
-        rnet_nodes=[nodes.get(p, p) for p in PORTS])
+        cells_about=cells_about or str(Path(cells)), bits=dnl.BITS, **values)
+
+
+def render(corner, kit, cells, codes=ALL, cells_about=None):
+    """The deck of one corner: every code of `codes` in one run, in that order."""
+    codes = code_list(codes)
+    nodes = {"fbp": "outn", "fbn": "outp"}
+    readback = " + ".join(f"{2 ** i} * @vb{i}[dc]" for i in range(dnl.BITS))
+    return bench_deck(TEMPLATE, corner, kit, cells, cells_about,
+                codes=[(k, start_gain(k)) for k in codes], vcm=corner.vdd / 2, vd=VD, step=STEP,
+                readback=readback, raw=RAW, rnet_nodes=[nodes.get(p, p) for p in PORTS])
 
 
 # ======================================================================
@@ -242,27 +244,15 @@ def deviation(gains, predicted):
 # ======================================================================
 def render_supply(corner, kit, cells, cells_about=None):
     """The deck of rnet's supply current at a corner, every bit at 0 and then at 1."""
-    paths = cell_paths(cells)
-    try:
-        model_lines = kit.corner_lines(corner)
-    except KitError as err:
-        raise CodesError(str(err)) from None
-    return netlist.env().get_template(SUPPLY_TEMPLATE).render(
-        corner=corner, model_lines=model_lines, cells=[str(p) for p in paths],
-        cells_about=cells_about or str(Path(cells)), signals=SIGNALS, bits=dnl.BITS, ports=PORTS)
+    return bench_deck(SUPPLY_TEMPLATE, corner, kit, cells, cells_about, signals=SIGNALS, ports=PORTS)
 
 
 def read_supply(path):
     """Current into vdd (A) with every bit at 0 and at 1, from a supply run's log."""
-    path = Path(path)
-    if not path.is_file():
-        raise CodesError(f"{path}: the supply run's log not written")
-    found = {}
-    for m in PRINTED.finditer(path.read_text(errors="replace")):
-        name = m.group(1).split(".")[-1]
-        if name in found:
-            raise CodesError(f"{path}: {name} printed twice")
-        found[name] = float(m.group(2))
+    try:
+        found = spice.printed(path)
+    except spice.SpiceError as err:
+        raise CodesError(str(err)) from None
     missing = [n for n in ("idd_low", "idd_high") if n not in found]
     if missing:
         raise CodesError(f"{path}: the run printed no {', '.join(missing)}")
@@ -344,15 +334,14 @@ def leg_scale(path=SWITCHES):
 def switch_predictions(path=SWITCHES):
     """R_on of b0 and of the multiplexer and the drivers' static current (A) by
     corner, from the switches' design record."""
-    path = Path(path)
-    if not path.is_file():
-        raise CodesError(f"switch record not found: {path}")
     try:
-        rows = json.loads(path.read_text())["predicted"]["corners"]
-        return {r["corner"]: {"r_on_b0": float(r["r_on_b0_ohm"]), "r_mux": float(r["r_mux_ohm"]),
-                              "drivers": float(r["driver_static_current_ua"]) * 1e-6}
-                for r in rows}
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as err:
+        rows = switches.predicted(path)
+        return {name: {"r_on_b0": float(r["r_on_b0_ohm"]), "r_mux": float(r["r_mux_ohm"]),
+                       "drivers": float(r["driver_static_current_ua"]) * 1e-6}
+                for name, r in rows.items()}
+    except switches.SwitchError as err:
+        raise CodesError(str(err)) from None
+    except (KeyError, TypeError, ValueError) as err:
         raise CodesError(f"switch record {path}: no R_on by corner ({err!r})") from None
 
 

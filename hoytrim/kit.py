@@ -16,6 +16,7 @@ from hoytrim import ROOT
 KIT_MODE = ("set ngbehavior=hsa", "set ng_nomodcheck")
 
 KITS   = ("sky130A",)
+GRID   = 0.005                                        # um, the kit's manufacturing grid
 LIMITS = ROOT / "signoff" / "trimamp.limits.toml"     # source of every corner
 
 # res_xhigh_po model per width

@@ -8,7 +8,7 @@ import jinja2
 
 from hoytrim import ROOT, ladder
 from hoytrim.gmid.table import GRID
-from hoytrim.kit import Kit, KitError
+from hoytrim.kit import GRID as DRAWING_GRID, Kit, KitError
 
 TEMPLATES = ROOT / "templates"
 
@@ -59,8 +59,8 @@ def _gate(name, a, b, n_gate, p_gate, gate):
 
 
 def _um(x):
-    """A width in um as the netlist writes it, on the 5 nm grid."""
-    return f"{round(x / 0.005) * 0.005:.3f}".rstrip("0").rstrip(".")
+    """A width in um as the netlist writes it, on the kit's grid."""
+    return f"{round(x / DRAWING_GRID) * DRAWING_GRID:.3f}".rstrip("0").rstrip(".")
 
 
 def _drivers(sw, bits):
@@ -123,6 +123,18 @@ def render_trimamp(data, record_name="design/tia.json"):
         record_name=record_name, cfb=data["caps"]["cfb"])
 
 
+def render_cells(rec, sw, amp, record="design/ladder.json", switch_record="design/switches.json",
+                 amplifier="design/tia.json"):
+    """Every cell's netlist by cell name, from the three design records."""
+    return {"rarray": render_rarray(rec, record),
+            "switches": render_switches(sw, switch_record),
+            "mux": render_mux(sw, switch_record),
+            "rnet": render_rnet(f"{record} and {switch_record}"),
+            "ota": render_ota(amp, rec, amplifier),
+            "cmfb": render_cmfb(amp, rec, amplifier),
+            "trimamp": render_trimamp(amp, amplifier)}
+
+
 # ======================================================================
 # Command line
 # ======================================================================
@@ -140,16 +152,8 @@ def main(argv=None):
         return Path(path).name if Path(path).is_absolute() else path
 
     try:
-        rec = ladder.load(args.record)
-        sw = switches.load(args.switches)
-        texts = {"rarray": render_rarray(rec, name(args.record)),
-                 "switches": render_switches(sw, name(args.switches)),
-                 "mux": render_mux(sw, name(args.switches)),
-                 "rnet": render_rnet(f"{name(args.record)} and {name(args.switches)}")}
-        amp = tia.load(args.tia)
-        texts.update({"ota": render_ota(amp, rec, name(args.tia)),
-                      "cmfb": render_cmfb(amp, rec, name(args.tia)),
-                      "trimamp": render_trimamp(amp, name(args.tia))})
+        rec, sw, amp = ladder.load(args.record), switches.load(args.switches), tia.load(args.tia)
+        texts = render_cells(rec, sw, amp, name(args.record), name(args.switches), name(args.tia))
     except (ladder.RecordError, switches.SwitchError, tia.TiaError, KitError) as err:
         print(f"netlist: {err}", file=sys.stderr)
         return 1

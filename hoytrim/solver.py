@@ -799,23 +799,25 @@ def amplifier_loops(path):
 
 def with_amplifier(args):
     """The record's network and switches with the amplifier's loop gain at every
-    corner in place of the target, written as predicted.with_amplifier."""
+    corner in place of the target, written as predicted.with_amplifier. The
+    multiplexer's R_on and R_on(b0) / R_U come from the two records, as the
+    switch sizer wrote them."""
     out = Path(args.out)
     try:
         data = json.loads(out.read_text())
         rec = ladder.load(out)
-        model = Model.load(args.inputs, args.limits)
+        base = Model.load(args.inputs, args.limits, size_mux=False)
+        r_mux = data["inputs"]["r_mux_by_corner"]
+        ratios = {name: row["r_on_b0_per_r_u"] for name, row in switches.predicted(args.switches).items()}
+        model = Model(base.inputs, base.limits, base.corners, base.card, r_mux, ratios)
         cand = Candidate(rec.n, rec.k, rec.p, rec.w, rec.l)
-        sized = size_switches(model, model.evaluate(cand))
         loops = amplifier_loops(args.amplifier)
         if set(loops) != {c.name for c in model.corners}:
             raise SolverError(f"amplifier record {args.amplifier} does not name every corner")
-        ratios = {row["corner"]: row["r_on_b0_per_r_u"] for row in sized["table"]}
-        full = model.with_switches(ratios)
-        full.loop_db = loops
-        fig = full.evaluate(cand)
+        model.loop_db = loops
+        fig = model.evaluate(cand)
     except (SolverError, KitError, ladder.RecordError, switches.SwitchError, OSError,
-            json.JSONDecodeError) as err:
+            json.JSONDecodeError, KeyError, TypeError) as err:
         print(f"solver: {err}", file=sys.stderr)
         return 1
     worst, corner, end = fig.worst_budget()

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 import os
 import re
+import shlex
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,11 +20,11 @@ LOG  = "deck.log"          # ngspice's own output (-o)
 OUT  = "deck.exe.log"      # what ngspice wrote to stdout and stderr
 TIME = "deck.time"         # /usr/bin/time -v of a timed run
 TIME_EXE = "/usr/bin/time"
+PRINTED  = re.compile(r"^([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)     # a print line of the log
 
 
 class SpiceError(Exception):
     """An ngspice run that did not finish, or a raw file that cannot be read."""
-
 
 
 
@@ -105,7 +106,7 @@ def run(folder, deck, init=(), timed=False):
         if not os.access(TIME_EXE, os.X_OK):
             raise SpiceError(f"{TIME_EXE} not found: a timed run needs GNU time (apt package time)")
         simulator = type("TimedNgspice", (Ngspice,), {})
-        simulator.create_from(f"{TIME_EXE} -v -o {folder / TIME} {ngspice()}")
+        simulator.create_from(shlex.join([TIME_EXE, "-v", "-o", str(folder / TIME), ngspice()]))
     else:
         simulator.create_from(ngspice())
     code = simulator.run(folder / DECK, cwd=folder, timeout=None, exe_log=True)
@@ -113,6 +114,25 @@ def run(folder, deck, init=(), timed=False):
         raise SpiceError(f"{folder}: ngspice ended with code {code}:\n{tail(folder / LOG)}\n"
                          f"{tail(folder / OUT)}")
     return folder
+
+
+def printed(path):
+    """The values that a run's print lines wrote into its log, by name.
+
+    A missing log or a name printed twice fails; a value that is not a
+    number (nan) is left out, so a check of the name reports it missing."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: no ngspice log")
+    values = {}
+    for name, value in PRINTED.findall(path.read_text(errors="replace")):
+        if name in values:
+            raise SpiceError(f"{path}: {name} printed twice")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise SpiceError(f"{path}: unparsed value {name} = {value}") from None
+    return values
 
 
 def pool_map(task, items, jobs=None):

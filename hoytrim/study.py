@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 import argparse
 import json
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -20,7 +19,6 @@ CODES     = (("high", 63, 0), ("low", 63, 1), ("zero", 0, 0))      # name, magni
 POINTS    = 20                                # per decade, loop probe
 F_START   = 10.0                              # Hz
 F_STOP    = 1e8                               # Hz
-LOG_VALUE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 STARTUP_NODES = ("outp", "outn", "oap", "oan", "vgp", "vgn", "cmc", "ibias",
                  "xota.xp", "xota.xn", "xota.fp", "xota.fn", "xota.sp", "xota.sn",
                  "xota.tail", "xota.pbias", "xota.pcas", "xota.ncas")
@@ -129,16 +127,10 @@ def cell_files(folder, rec, sw, amp, array=None):
 
 
 def read_values(folder):
-    log = Path(folder) / spice.LOG
-    if not log.is_file():
-        raise StudyError(f"{folder}: no ngspice log")
-    values = {}
-    for name, value in LOG_VALUE.findall(log.read_text(errors="replace")):
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise StudyError(f"{folder}: unparsed value {name} = {value}") from None
-    return values
+    try:
+        return spice.printed(Path(folder) / spice.LOG)
+    except spice.SpiceError as err:
+        raise StudyError(str(err)) from None
 
 
 def figures(folder, values, code):

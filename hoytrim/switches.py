@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from hoytrim import ROOT, ladder, netlist, spice
-from hoytrim.kit import Kit, KitError
+from hoytrim.kit import GRID, Kit, KitError
 
 RECORD   = ROOT / "design" / "switches.json"
 RUNS     = ROOT / "build" / "runs" / "switches"
@@ -21,10 +21,6 @@ WIDTH_STEP       = 0.05            # um, finger widths of the unit's search
 WIDTHS           = (1.0, 12.0)     # um, first and last finger width of the unit's search
 MUX_WIDTH        = 10.0            # um, one finger of the multiplexer
 MAX_FINGERS      = 64              # multiplexer fingers, at most
-MUX_WINDOW       = 6               # multiplexer counts simulated at once
-MUX_MOVES        = 12              # windows of counts, at most
-MUX_ESTIMATE_MAX = 1.1             # one finger's estimate over MAX_FINGERS, at most
-GRID             = 0.005           # um, the kit's drawing grid
 DV               = 0.5e-3          # V, across a gate for its R_on
 
 # The dc bench drives +-50 mV differential about vcm, so each multiplexer
@@ -190,44 +186,21 @@ def pick_mux(counts, r_mux, r_max):
 def size_mux(corners, r_max, runs=RUNS, jobs=None, kit=None):
     """Fingers of the multiplexer, and its R_mux by corner.
 
-    One finger first gives the estimate, count = R_mux(1) / r_max; windows
-    of counts are then simulated as they are drawn, one instance of nf
-    fingers, because the kit's corner threshold shift scales with the
-    instance's total width and R_on is not exactly one finger's over nf
-    (at ss_cold_lv R_mux x fingers falls by about 3 % from 1 to 64). The
-    window moves until the fewest passing count has a failing one below
-    it, or is 1."""
-    one = simulate(corners, [Probe(1, MUX_WIDTH, L_GATE, s) for s in (INPUT_SWING, -INPUT_SWING)],
-                   runs=Path(runs) / "mux_one", jobs=jobs, kit=kit)
-    estimate = max(r_mux_of(one[c.name][0]) for c in corners) / r_max
-    if estimate > MUX_ESTIMATE_MAX * MAX_FINGERS:
-        raise SwitchError(f"the multiplexer needs about {estimate:.0f} fingers of {MUX_WIDTH:g} um for "
-                          f"{r_max:g} ohm, more than {MAX_FINGERS}")
-    first = min(max(1, math.ceil(estimate) - 2), MAX_FINGERS - MUX_WINDOW + 1)
-    seen = {}
-    for _ in range(MUX_MOVES):
-        counts = [n for n in range(first, first + MUX_WINDOW) if n not in seen]
-        probes = [Probe(n, MUX_WIDTH, L_GATE, s) for n in counts for s in (INPUT_SWING, -INPUT_SWING)]
-        found = simulate(corners, probes, runs=Path(runs) / f"mux_{first}", jobs=jobs, kit=kit)
-        for i, n in enumerate(counts):
-            seen[n] = {c.name: r_mux_of(found[c.name][0][2 * i:2 * i + 2]) for c in corners}
-        window = range(first, first + MUX_WINDOW)
-        worst = [max(seen[n].values()) for n in window]
-        passing = [n for n, r in zip(window, worst) if r <= r_max]
-        if passing and (passing[0] > first or first == 1):
-            break
-        if not passing and first + MUX_WINDOW - 1 >= MAX_FINGERS:
-            break
-        first = (max(1, first - MUX_WINDOW + 1) if passing
-                 else min(first + MUX_WINDOW - 1, MAX_FINGERS - MUX_WINDOW + 1))
-    else:
-        raise SwitchError(f"the multiplexer's finger count was not bracketed in {MUX_MOVES} windows")
-    counts = sorted(seen)
-    if max(seen[counts[-1]].values()) > r_max and counts[-1] == MAX_FINGERS:
+    Every count from 1 to MAX_FINGERS is simulated as it is drawn, one
+    instance of nf fingers, because the kit's corner threshold shift scales
+    with the instance's total width, so R_on is not exactly one finger's
+    over nf (at ss_cold_lv R_mux x fingers falls by about 3 % from 1 to 64)."""
+    counts = list(range(1, MAX_FINGERS + 1))
+    probes = [Probe(n, MUX_WIDTH, L_GATE, s) for n in counts for s in (INPUT_SWING, -INPUT_SWING)]
+    found = simulate(corners, probes, runs=Path(runs) / "mux", jobs=jobs, kit=kit)
+    by_corner = {c.name: [r_mux_of(found[c.name][0][2 * i:2 * i + 2]) for i in range(len(counts))]
+                 for c in corners}
+    worst = [max(by_corner[c.name][i] for c in corners) for i in range(len(counts))]
+    if worst[-1] > r_max:
         raise SwitchError(f"the multiplexer needs more than {MAX_FINGERS} fingers of {MUX_WIDTH:g} um "
-                          f"for {r_max:g} ohm at its worst corner")
-    count, _ = pick_mux(counts, [max(seen[n].values()) for n in counts], r_max)
-    return count, {c.name: float(seen[count][c.name]) for c in corners}
+                          f"for {r_max:g} ohm at its worst corner ({worst[-1]:.0f} ohm at {MAX_FINGERS})")
+    count, _ = pick_mux(counts, worst, r_max)
+    return count, {c.name: float(by_corner[c.name][count - 1]) for c in corners}
 
 
 def driver_fingers(unit_fingers=1, mux_fingers=1):
@@ -333,6 +306,18 @@ class Record:
         return Gate(self.legs[name] * self.unit.fingers, self.unit.w, self.unit.l)
 
 
+def predicted(path=RECORD):
+    """The switch record's predicted figures: corner name -> row."""
+    path = Path(path)
+    if not path.is_file():
+        raise SwitchError(f"switch record not found: {path}")
+    try:
+        rows = json.loads(path.read_text())["predicted"]["corners"]
+        return {row["corner"]: row for row in rows}
+    except (json.JSONDecodeError, KeyError, TypeError) as err:
+        raise SwitchError(f"switch record {path}: no predicted figures by corner ({err!r})") from None
+
+
 def _whole(value):
     return not isinstance(value, bool) and isinstance(value, int) and value >= 1
 
@@ -350,6 +335,13 @@ def load(path=RECORD):
         raise SwitchError(f"switch record {path} must hold one JSON object")
     w_edges, _ = Kit().fet_bins()
 
+    def drawable(name, w):
+        if any(abs(w - e) < 1e-6 for e in w_edges) or not w_edges[0] < w < w_edges[-1]:
+            raise SwitchError(f"switch record {path}: {name} = {w} lies on a bin edge of the kit "
+                              f"or outside its widths")
+        if not abs(w / GRID - round(w / GRID)) < 1e-6:
+            raise SwitchError(f"switch record {path}: {name} = {w} is off the {GRID:g} um grid")
+
     def gate(key):
         g = data.get(key)
         try:
@@ -358,11 +350,7 @@ def load(path=RECORD):
             raise SwitchError(f"switch record {path}: '{key}' needs fingers, w_um and l_um ({err})") from None
         if not _whole(count):
             raise SwitchError(f"switch record {path}: {key} fingers = {count!r} must be a whole number >= 1")
-        if any(abs(w - e) < 1e-6 for e in w_edges) or not w_edges[0] < w < w_edges[-1]:
-            raise SwitchError(f"switch record {path}: {key} w_um = {w} lies on a bin edge of the kit "
-                              f"or outside its widths")
-        if not abs(w / GRID - round(w / GRID)) < 1e-6:
-            raise SwitchError(f"switch record {path}: {key} w_um = {w} is off the {GRID:g} um grid")
+        drawable(f"{key} w_um", w)
         if not abs(l - L_GATE) <= 1e-9:
             raise SwitchError(f"switch record {path}: {key} l_um = {l} is not {L_GATE} um")
         return Gate(count, w, l)
@@ -390,10 +378,6 @@ def load(path=RECORD):
         raise SwitchError(f"switch record {path}: drivers l_um = {driver_l} is not one of "
                           + ", ".join(f"{x:g}" for x in DRIVER_LENGTHS))
     for name, w in (("nfet_w_um", wn), ("pfet_w_um", wp)):
-        if any(abs(w - e) < 1e-6 for e in w_edges) or not w_edges[0] < w < w_edges[-1]:
-            raise SwitchError(f"switch record {path}: drivers {name} = {w} lies on a bin edge of the kit "
-                              f"or outside its widths")
-        if not abs(w / GRID - round(w / GRID)) < 1e-6:
-            raise SwitchError(f"switch record {path}: drivers {name} = {w} is off the {GRID:g} um grid")
+        drawable(f"drivers {name}", w)
     return Record(unit=unit, legs=dict(legs), mux=mux, driver=Gate(1, wn, driver_l), driver_wp=wp,
                   drivers=dict(drivers["fingers"]), source=str(data.get("generated", "")))

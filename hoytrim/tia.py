@@ -20,7 +20,6 @@ INPUTS = ROOT / "design" / "tia.inputs.toml"
 RECORD = ROOT / "design" / "tia.json"
 LIMITS = ROOT / "signoff" / "trimamp.limits.toml"
 WIDTH  = 5.0                                  # um, one instance, the tables' width
-GRID   = 0.005                                # um, drawing grid
 FREQS  = np.logspace(1, 8, 281)               # Hz, loop-gain grid of the prediction
 F_2K   = 2e3                                  # Hz, the specification's frequency
 CODES  = {"high": (ladder.TOP, 1), "low": (ladder.TOP, -1), "zero": (0, 1)}

@@ -2,18 +2,16 @@
 # weight.py: time and memory of one load and op
 # ----------------------------------------------------------------------
 import argparse
-import json
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from hoytrim import ROOT, ladder, netlist, spice, switches, tia
-from hoytrim.kit import Kit, KitError, corners as kit_corners
+from hoytrim import ROOT, codes, ladder, netlist, spice, switches, tia
+from hoytrim.kit import Kit, KitError
 
 TEMPLATE = "benches/weight.sp.j2"
 RUNS     = ROOT / "build" / "runs" / "weight"
-CELLS    = ("rarray", "switches", "mux", "rnet", "ota", "cmfb", "trimamp")
 BITS     = (1, 1, 1, 1, 1, 1, 0)          # b0..b6, the 1.1 code
 RAIL_MARGIN = 0.05                        # V, every printed node inside the rails by
 
@@ -39,7 +37,6 @@ TIME_FIELDS = {
     "rss_kb": re.compile(r"^\s*Maximum resident set size \(kbytes\):\s*([0-9]+)\s*$"),
     "status": re.compile(r"^\s*Exit status:\s*([0-9]+)\s*$"),
 }
-PRINTED = re.compile(r"^([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
 class WeightError(Exception):
@@ -72,13 +69,9 @@ def nodeset(amp, corner):
 
 def cell_files(folder, rec, sw, amp):
     folder.mkdir(parents=True, exist_ok=True)
-    texts = {"rarray": netlist.render_rarray(rec), "switches": netlist.render_switches(sw),
-             "mux": netlist.render_mux(sw), "rnet": netlist.render_rnet(),
-             "ota": netlist.render_ota(amp, rec), "cmfb": netlist.render_cmfb(amp, rec),
-             "trimamp": netlist.render_trimamp(amp)}
     paths = []
-    for name in CELLS:
-        (folder / f"{name}.spice").write_text(texts[name])
+    for name, text in netlist.render_cells(rec, sw, amp).items():
+        (folder / f"{name}.spice").write_text(text)
         paths.append((folder / f"{name}.spice").resolve())
     return paths
 
@@ -137,10 +130,10 @@ def read_time(path):
 
 def read_nodes(path, corner):
     """Printed supply current and node voltages; every node inside the rails by RAIL_MARGIN."""
-    path = Path(path)
-    if not path.is_file():
-        raise WeightError(f"{path}: ngspice's log not written")
-    values = {m.group(1): float(m.group(2)) for m in PRINTED.finditer(path.read_text(errors="replace"))}
+    try:
+        values = spice.printed(path)
+    except spice.SpiceError as err:
+        raise WeightError(str(err)) from None
     missing = [n for n in ["idd", *NODES] if n not in values]
     if missing:
         raise WeightError(f"{path}: the op printed no {', '.join(missing)}")
@@ -181,18 +174,13 @@ def main(argv=None):
     ap.add_argument("--out", default=str(RUNS))
     args = ap.parse_args(argv)
     try:
-        found = kit_corners()
-        names = [c.name for c in found] if args.corners == "all" else args.corners.split(",")
-        unknown = [n for n in names if n not in {c.name for c in found}]
-        if unknown or not names:
-            raise WeightError(f"unknown corner {', '.join(unknown) or '(none)'}")
-        chosen = [c for c in found if c.name in names]
-        rec, sw, amp = ladder.load(), switches.load(), json.loads(tia.RECORD.read_text())
+        chosen = codes.select_corners(args.corners)
+        rec, sw, amp = ladder.load(), switches.load(), tia.load()
         kit = Kit()
         weights = spice.pool_map(lambda c: measure(c, rec, sw, amp, kit, Path(args.out) / c.name),
                                  chosen, args.jobs)
-    except (WeightError, KitError, ladder.RecordError, switches.SwitchError, OSError,
-            json.JSONDecodeError) as err:
+    except (WeightError, codes.CodesError, KitError, ladder.RecordError, switches.SwitchError,
+            tia.TiaError) as err:
         print(f"weight: {err}", file=sys.stderr)
         return 1
     print(f"{'corner':12} {'wall s':>7} {'CPU s':>7} {'MB':>5} {'supply uA':>10} {'outp V':>7} {'outn V':>7}")

@@ -402,7 +402,7 @@ def test_supply_log_garbled_or_short_fails(tmp_path, text, says):
 
 
 def test_supply_log_missing_fails(tmp_path):
-    with pytest.raises(CodesError, match="log not written"):
+    with pytest.raises(CodesError, match="no ngspice log"):
         codes.read_supply(tmp_path / "deck.log")
 
 

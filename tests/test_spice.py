@@ -166,3 +166,22 @@ def test_quit_spares_the_second_analysis(divider):
     log = (divider.parent / spice.LOG).read_text()
     assert "OP information in rawfile" not in log
     assert log.count("Doing analysis") == 2     # the op and the dc sweep of the deck
+
+
+# ======================================================================
+# Printed values of a log
+# ======================================================================
+def test_printed_values_by_name(tmp_path):
+    log = tmp_path / "deck.log"
+    log.write_text("Circuit: * t\nidd = 2.78e-05\nxblock.xota.fp = 1.553\nhigh_dc_re = nan\n"
+                   "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+    assert spice.printed(log) == {"idd": 2.78e-05, "xblock.xota.fp": 1.553}
+
+
+def test_printed_twice_or_missing_log_fails(tmp_path):
+    log = tmp_path / "deck.log"
+    log.write_text("idd = 2.78e-05\nidd = 2.79e-05\n")
+    with pytest.raises(spice.SpiceError, match="idd printed twice"):
+        spice.printed(log)
+    with pytest.raises(spice.SpiceError, match="no ngspice log"):
+        spice.printed(tmp_path / "none.log")

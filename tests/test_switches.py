@@ -493,3 +493,17 @@ def test_bad_record_fails(tmp_path, keys, value, says):
     path.write_text(json.dumps(_changed(_record(), keys, value)))
     with pytest.raises(SwitchError, match=says):
         switches.load(path)
+
+
+def test_predicted_rows_of_the_record_and_their_failures(tmp_path):
+    rows = switches.predicted()
+    assert list(rows) == [c.name for c in corners()]
+    with pytest.raises(SwitchError, match="not found"):
+        switches.predicted(tmp_path / "none.json")
+    bad = tmp_path / "bad.json"
+    bad.write_text('{"predicted": {}}')
+    with pytest.raises(SwitchError, match="no predicted figures by corner"):
+        switches.predicted(bad)
+    bad.write_text("{not json")
+    with pytest.raises(SwitchError, match="no predicted figures by corner"):
+        switches.predicted(bad)

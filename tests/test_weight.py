@@ -16,7 +16,7 @@ TIME_CASE = ROOT / "tests" / "cases" / "weight_time.txt"
 
 
 def _amp():
-    return json.loads(tia.RECORD.read_text())
+    return tia.load()
 
 
 # ======================================================================
@@ -96,7 +96,7 @@ def test_state_of_a_missing_node_or_log_fails(tmp_path):
     del values["xblock.xcmfb.cmr"]
     with pytest.raises(WeightError, match="printed no xblock.xcmfb.cmr"):
         weight.read_nodes(_log(tmp_path, values), CORNERS["tt"])
-    with pytest.raises(WeightError, match="log not written"):
+    with pytest.raises(WeightError, match="no ngspice log"):
         weight.read_nodes(tmp_path / "none.log", CORNERS["tt"])
 
 
@@ -124,7 +124,7 @@ import json, resource, sys
 from hoytrim import ladder, switches, tia, weight
 from hoytrim.kit import Kit, corners
 tt = next(c for c in corners() if c.name == "tt")
-w = weight.measure(tt, ladder.load(), switches.load(), json.loads(tia.RECORD.read_text()), Kit(), sys.argv[1])
+w = weight.measure(tt, ladder.load(), switches.load(), tia.load(), Kit(), sys.argv[1])
 print(json.dumps({"seconds": w.seconds, "rss_mb": w.rss_mb, "idd": w.idd, "outp": w.nodes["outp"],
                   "children_rss_mb": resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss * 1024 / 1e6}))
 """

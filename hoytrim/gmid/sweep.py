@@ -11,7 +11,7 @@ import numpy as np
 from hoytrim import ROOT, netlist, spice
 from hoytrim.gmid.table import (COLUMNS, DEVICES, GRID, GSUB_STEP, GmidError, check_device,
                                 format_table, parse_table, spec_corners, table_name)
-from hoytrim.kit import Kit, KitError
+from hoytrim.kit import KIT_MODE, Kit, KitError
 
 TEMPLATE    = "benches/gmid_sweep.sp.j2"
 OP_TEMPLATE = "benches/gmid_op.sp.j2"
@@ -171,7 +171,7 @@ def sweep_all(out=BUILT, jobs=None, kit=None, runs=RUNS, grid=GRID):
         data = sweep_one(device, process, temp, kit, runs, grid)
         path = out / f"{table_name(device, process, temp)}.tsv"
         path.write_text(format_table(data, device, process, temp, kit.name, grid,
-                                     ", ".join(spice.KIT_MODE)))
+                                     ", ".join(KIT_MODE)))
         return path
 
     return spice.pool_map(one, tasks, jobs)

@@ -5,10 +5,9 @@ import math
 
 import klayout.db as db
 
-from hoytrim.kit import LAYERS
+from hoytrim.kit import GRID, LAYERS
 
 DBU       = 0.001    # um per database unit
-GRID      = 0.005    # manufacturing grid, um
 
 # contacts and vias, um
 MCON      = 0.17     # ct.1

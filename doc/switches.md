@@ -120,9 +120,8 @@ is also the least area. It takes 5.9 um, 0.3309 at ss_cold_lv.
 
 The multiplexer takes the fewest fingers of 10 um whose R_on, as the gain
 sees it (section 2.3), is at most 2 kOhm at every corner: 7 fingers,
-1,835 ohm at ss_cold_lv. One finger gives the first estimate, and windows
-of six finger counts, each simulated as drawn, move until the fewest
-passing count has a failing one below it.
+1,835 ohm at ss_cold_lv. Every count from 1 to 64 fingers is simulated as
+drawn, one instance of nf fingers, in one run a corner.
 
 The drivers take the shortest length, of 0.15, 0.35, 0.7, 1.4 and 2.8 um
 (the shortest and lengths off the kit's bin edges), whose drivers
