@@ -452,7 +452,7 @@ corners cover the three findings.
 
 The minutes are those that .ci/run prints for each stage, on a clean clone
 of main under taskset -c 0,1 with an empty HOME. Table 6 lists the last
-run: commit 6dddd9a, 2026-12-25, with 18 gm/ID tables in the kit's own
+run: commit 7c0ea67, 2026-12-25, with 18 gm/ID tables in the kit's own
 mode, the ladder solver, the switch sizer (ngspice runs of the gates and
 drivers at 13 corners), the amplifier sizer, 7 cell netlists held against
 their rebuild (rarray, switches, mux, rnet, ota, cmfb and trimamp), 1 cell
@@ -472,10 +472,10 @@ ngspice run of the project went through spicelib.
      - Minutes
    * - install
      - the virtual environment from PyPI
-     - 0.4
+     - 0.3
    * - tests (make test)
-     - 797 tests, 11 of them listed misses (1 of those passed)
-     - 3.4
+     - 800 tests, 11 of them listed misses (1 of those passed)
+     - 3.1
    * - tables (make tables)
      - 18 ngspice runs and the comparison of 18 tables
      - 0.6
@@ -484,7 +484,7 @@ ngspice run of the project went through spicelib.
        multiplexer and drivers, the amplifier sizer (Cc, Rz and C_FB over
        13 corners), the network's budget with the amplifier's loop gains,
        and the three records held equal to the committed ones
-     - 1.8
+     - 1.3
    * - build (netlists, layout, layout check)
      - 7 netlists, 1 GDS, 1 layout check
      - 0.1
@@ -493,8 +493,12 @@ ngspice run of the project went through spicelib.
      - 0.5
    * - whole .ci/run
      -
-     - 6.7
+     - 5.9
 
+The run of commit 6dddd9a on the same day took 6.7 minutes (797 tests, 3.4
+minutes; size 1.8 minutes), before the multiplexer was sized in one run a
+corner and before the network's budget with the amplifier read the switch
+records instead of simulating the switches again.
 The run of commit 94a6273 on 2026-12-25, before the kit's mode and the
 simulated switch row, took 5.6 minutes (665 tests, 3.5 minutes; size 1.0
 minute). The size stage now holds the switch sizer's ngspice runs, and
