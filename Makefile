@@ -100,11 +100,11 @@ supply: venv
 
 # amplifier study at every corner: op, loops, 2 kHz gain, supply, start-up (doc/tia.md)
 study: netlists
-	$(PY) -m hoytrim.study --corners all --jobs $(JOBS) --out build/runs/tia
+	$(PY) -m hoytrim.study --corners all --jobs $(JOBS) --out build/runs/tia --save build/runs/tia/study.json
 
-# the same at -40 and 125 C with R_U by the model card (review T1)
+# the same with R_U by the model card's tc1 and tc2 (review T1)
 study-tc: netlists
-	$(PY) -m hoytrim.study --corners all --tc --no-startup --jobs $(JOBS) --out build/runs/tia
+	$(PY) -m hoytrim.study --corners all --tc --no-startup --jobs $(JOBS) --out build/runs/tia --save build/runs/tia/study_tc.json
 
 # tests
 test: venv

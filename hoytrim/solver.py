@@ -789,10 +789,14 @@ def main(argv=None):
 
 
 def amplifier_loops(path):
-    """Corner name -> predicted DC loop gain (dB, DM, 1.1 code) of an amplifier record."""
+    """Corner name -> predicted DC loop gain (dB, DM, 1.1 code) of an amplifier record,
+    the lesser of R_U as the kit is installed and by the model card where both are given."""
     try:
         data = json.loads(Path(path).read_text())
-        return {row["corner"]: float(row["dm"]["dc_db"]) for row in data["predicted"]["corners"]}
+        out = {row["corner"]: float(row["dm"]["dc_db"]) for row in data["predicted"]["corners"]}
+        for row in data["predicted"].get("corners_card", []):
+            out[row["corner"]] = min(out[row["corner"]], float(row["dm"]["dc_db"]))
+        return out
     except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as err:
         raise SolverError(f"amplifier record {path}: {err}") from None
 

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from hoytrim import ROOT, ladder, netlist, probe, spice, switches, tia
-from hoytrim.checks import startup
+from hoytrim.checks import startup, state
 from hoytrim.kit import Kit, KitError, corners as kit_corners
 from hoytrim.network import record_at
 
@@ -17,7 +17,7 @@ EXTRACTED = ROOT / "build" / "signoff" / "trimamp" / "netlists" / "rarray.spice"
 LIMITS    = ROOT / "signoff" / "trimamp.limits.toml"
 CODES     = (("high", 63, 0), ("low", 63, 1), ("zero", 0, 0))      # name, magnitude, b6
 POINTS    = 20                                # per decade, loop probe
-F_START   = 10.0                              # Hz
+F_START   = 0.1                               # Hz, below the dominant pole (about 10 Hz)
 F_STOP    = 1e8                               # Hz
 STARTUP_NODES = ("outp", "outn", "oap", "oan", "vgp", "vgn", "cmc", "ibias",
                  "xota.xp", "xota.xn", "xota.fp", "xota.fn", "xota.sp", "xota.sn",
@@ -46,8 +46,13 @@ def device_vector(group, path, kind, param):
     return f"@m.{path}.x{group.lower()}_0.msky130_fd_pr__{kind}_01v8[{param}]"
 
 
-def code_lines(name, amp):
-    """let and print lines of one code's operating point."""
+def node_name(code, node):
+    return f"{code}_v_{node.replace('.', '_')}"
+
+
+def code_lines(name, amp, nodes=()):
+    """let and print lines of one code's operating point: every group's figures
+    and every amplifier node of the state proof."""
     lets, prints = [f"{name}_idd = -i(vdd)"], [f"{name}_idd"]
     for group, path in GROUPS.items():
         kind = group_type(amp, group)
@@ -55,8 +60,8 @@ def code_lines(name, amp):
             var = f"{name}_{group.lower()}_{p}"
             lets.append(f"{var} = {device_vector(group, path, kind, p)}")
             prints.append(var)
-    for node in ("outp", "outn", "vgp", "cmc", "xota.xp", "xota.fp", "xota.tail"):
-        var = f"{name}_v_{node.replace('.', '_')}"
+    for node in dict.fromkeys(("outp", "outn", "vgp", "cmc", "xota.xp", "xota.fp", "xota.tail", *nodes)):
+        var = node_name(name, node)
         lets.append(f"{var} = v({node})")
         prints.append(var)
     return lets, prints
@@ -76,32 +81,37 @@ def group_type(amp, group):
     return amp[section][key]["type"]
 
 
-def nodeset(amp, corner):
+def column(tc):
+    return "corners_card" if tc else "corners"
+
+
+def amplifier_nodes(amp, corner, tc=False):
+    """Deck node -> the sizer's voltage, for every amplifier node of the study deck.
+    The probe sits between the ota's outputs (oap, oan) and outp, outn."""
+    try:
+        row = state.corner_row(amp, corner.name, column(tc))
+        return state.deck_nodes(row.get("nodes_v"), aliases={"oap": "outp", "oan": "outn"})
+    except state.StateError as err:
+        raise StudyError(str(err)) from None
+
+
+def nodeset(amp, corner, tc=False):
     """.nodeset rows from the sizer's node voltages at the corner."""
-    row = next((c for c in amp["predicted"]["corners"] if c["corner"] == corner.name), None)
-    if row is None:
-        raise StudyError(f"the amplifier record has no prediction at {corner.name}")
-    v = row["nodes_v"]
-    pairs = {"outp": v["outp"], "outn": v["outp"], "oap": v["outp"], "oan": v["outp"],
-             "vgp": v["vgp"], "vgn": v["vgp"], "cmc": v["cmc"], "ibias": v["ibias"],
-             "xota.xp": v["xp"], "xota.xn": v["xp"], "xota.fp": v["fp"], "xota.fn": v["fp"],
-             "xota.sp": v["sp"], "xota.sn": v["sp"], "xota.tail": v["tail"],
-             "xota.pbias": v["pbias"], "xota.pcas": v["pcas"], "xota.ncas": v["ncas"]}
-    items = [f"v({k})={val:.4g}" for k, val in pairs.items()]
-    return [" ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+    return state.nodeset_rows(amplifier_nodes(amp, corner, tc))
 
 
 def deck(corner, amp, cells, kit, control=True, guesses=True, codes=CODES, tc=False):
     probe_net, probe_control = probe.probe_lines(POINTS, F_START, F_STOP)
     rows = []
+    nodes = list(amplifier_nodes(amp, corner, tc)) if codes else []
     for name, magnitude, b6 in codes:
-        lets, prints = code_lines(name, amp)
+        lets, prints = code_lines(name, amp, nodes)
         rows.append({"name": name, "magnitude": magnitude, "bits": bits(magnitude, b6),
                      "lets": lets, "prints": prints})
     return netlist.env().get_template("benches/tia_study.sp.j2").render(
         corner=corner, tc=tc, model_lines=kit.corner_lines(corner), cells=[str(c) for c in cells],
         ibias=amp["ibias_ua"] * 1e-6, cfb=amp["caps"]["cfb"], load=amp["inputs"]["targets"]["load_pf"] * 1e-12,
-        probe=probe_net, nodeset=nodeset(amp, corner) if guesses else [],
+        probe=probe_net, nodeset=nodeset(amp, corner, tc) if guesses else [],
         control=probe_control if control else [], codes=rows, f_2k=tia.F_2K)
 
 
@@ -159,6 +169,20 @@ def figures(folder, values, code):
             "nodes": {k[len(code) + 3:]: v for k, v in values.items() if k.startswith(f"{code}_v_")}}
 
 
+def prove(values, amp, corner, tc, code):
+    """The state proof of one code's op: every amplifier node within the rails
+    by state.RAIL_MARGIN, the supply within state.SUPPLY_FACTOR of the sizer's."""
+    nodes = amplifier_nodes(amp, corner, tc)
+    shown = {n: values[node_name(code, n)] for n in nodes if node_name(code, n) in values}
+    if f"{code}_idd" not in values:
+        raise StudyError(f"{corner.name}: code {code}: the run printed no {code}_idd")
+    try:
+        state.prove(shown, list(nodes), corner.vdd, values[f"{code}_idd"], state.supply_of(amp),
+                    where=f"{corner.name}: code {code}")
+    except state.StateError as err:
+        raise StudyError(f"refused: {err}") from None
+
+
 def run_corner(task, again=True):
     corner, folder, cells, amp, kit, tc = task
     if again:
@@ -168,22 +192,26 @@ def run_corner(task, again=True):
             return {"corner": corner.name, "error": str(err)}
     try:
         values = read_values(folder)
+        for name, _, _ in CODES:
+            prove(values, amp, corner, tc, name)
         out = {name: figures(folder, values, name) for name, _, _ in CODES}
     except StudyError as err:
         return {"corner": corner.name, "error": str(err)}
+    for fig in out.values():
+        fig["cm_error_mv"] = ((fig["nodes"]["outp"] + fig["nodes"]["outn"]) / 2 - corner.vdd / 2) * 1e3
     return {"corner": corner.name, "codes": out}
 
 
 def run_startup(task, again=True):
-    corner, folder, cells, amp, kit, state = task
+    corner, folder, cells, amp, kit, which = task
     body = deck(corner, amp, cells, kit, control=False, guesses=False, codes=())
     body = "\n".join(line for line in body.splitlines()[1:] if line.strip() != ".end")
     try:
         if again:
-            return state, startup.run_state(folder, body, STARTUP_NODES, corner.vdd, state, settle=True)
-        return state, startup.read_state(folder, STARTUP_NODES, state, settle=True)
+            return which, startup.run_state(folder, body, STARTUP_NODES, corner.vdd, which, settle=True)
+        return which, startup.read_state(folder, STARTUP_NODES, which, settle=True)
     except startup.StartupError as err:
-        return state, {"error": str(err)}
+        return which, {"error": str(err)}
 
 
 # ======================================================================
@@ -199,8 +227,6 @@ def study(names=None, tc=False, array=None, jobs=None, out=RUNS, states=True, re
     chosen = [c for c in kit_corners(LIMITS) if names is None or c.name in names]
     if names is not None and len(chosen) != len(set(names)):
         raise StudyError(f"unknown corner among {', '.join(names)}")
-    if tc:
-        chosen = [c for c in chosen if c.temp != 27.0]
     tasks, start = [], []
     card = kit.xhigh_po_card()
     for c in chosen:
@@ -210,8 +236,8 @@ def study(names=None, tc=False, array=None, jobs=None, out=RUNS, states=True, re
                  else sorted((folder / "cells").glob("*.spice")))
         tasks.append((c, folder / "bench", cells, amp, kit, tc))
         if states and not tc:
-            for state in startup.STATES:
-                start.append((c, folder / state, cells, amp, kit, state))
+            for which in startup.STATES:
+                start.append((c, folder / which, cells, amp, kit, which))
 
     if not bench_runs:
         tasks = []
@@ -250,13 +276,13 @@ def hf_figures(hf, dc, lsb):
 def summary(chosen, bench):
     lines = []
     lines.append("| corner | code | DC loop gain (dB) | DM crossover (kHz) | PM DM (deg) | CM crossover (kHz) "
-                 "| PM CM (deg) | 2 kHz (LSB) | complex error (LSB) | supply (uA) |")
-    lines.append("|---|---|---|---|---|---|---|---|---|---|")
+                 "| PM CM (deg) | 2 kHz (LSB) | complex error (LSB) | supply (uA) | output CM - vcm (mV) |")
+    lines.append("|---|---|---|---|---|---|---|---|---|---|---|")
     failures = []
     for c in chosen:
         r = bench.get(c.name)
         if r is None or "error" in r:
-            lines.append(f"| {c.name} | run failed | | | | | | | | |")
+            lines.append(f"| {c.name} | run failed | | | | | | | | | |")
             failures.append(f"{c.name}: {r['error'] if r else 'no run'}")
             continue
         lsb = lsb_of(r["codes"])
@@ -264,7 +290,8 @@ def summary(chosen, bench):
             gain_2k, error = hf_figures(fig["hf"], fig["dc_gain"], lsb)
             lines.append(f"| {c.name} | {code} | {fig['dm'].dc_gain_db:.1f} | {fig['dm'].crossover_hz / 1e3:.0f} "
                          f"| {fig['dm'].phase_margin_deg:.1f} | {fig['cm'].crossover_hz / 1e3:.0f} "
-                         f"| {fig['cm'].phase_margin_deg:.1f} | {gain_2k:.3f} | {error:.2f} | {fig['idd_ua']:.2f} |")
+                         f"| {fig['cm'].phase_margin_deg:.1f} | {gain_2k:.3f} | {error:.2f} | {fig['idd_ua']:.2f} "
+                         f"| {fig['cm_error_mv']:+.2f} |")
     return lines, failures
 
 
@@ -289,31 +316,76 @@ def startup_lines(chosen, states_):
     return lines, failures
 
 
-def prediction_lines(chosen, bench, amp, corners=("tt",)):
-    """Sizer's gm and current of every group against the bench's op, at the 1.1 code."""
-    pred = {c["corner"]: c for c in amp["predicted"]["corners"]}
-    lines = ["| corner | group | ID predicted (uA) | ID bench (uA) | gm predicted (uS) | gm bench (uS) "
-             "| gm error | VDS - VDSAT bench (mV) |", "|---|---|---|---|---|---|---|---|"]
-    worst = []
-    for name in corners:
-        r = bench.get(name)
-        if r is None or "error" in r:
+# the plan's own check of the sizer against the bench (section 4 of the plan)
+PREDICTION_REL = 0.25          # gm, ID and crossover
+PREDICTION_DEG = 10.0          # phase margin
+
+
+def predicted_rows(amp, tc=False):
+    rows = amp.get("predicted", {}).get(column(tc))
+    if not isinstance(rows, list):
+        raise StudyError(f"the amplifier record has no predicted {column(tc)}")
+    return {r["corner"]: r for r in rows}
+
+
+def prediction_misses(chosen, bench, amp, tc=False):
+    """Every figure of the 1.1 code off the sizer's prediction by more than
+    PREDICTION_REL (gm, ID, both crossovers) or PREDICTION_DEG (both phase
+    margins), and the largest deviation of each kind as (size, corner, what)."""
+    pred = predicted_rows(amp, tc)
+    misses, largest = [], {}
+
+    def keep(kind, size, corner, what, limit):
+        if kind not in largest or size > largest[kind][0]:
+            largest[kind] = (size, corner, what)
+        if size > limit:
+            misses.append(f"{corner}: {what}")
+
+    for c in chosen:
+        r = bench.get(c.name)
+        if r is None or "error" in r or c.name not in pred:
             continue
-        for group, row in r["codes"]["high"]["devices"].items():
-            p = pred[name]["devices"][group]
+        p, fig = pred[c.name], r["codes"]["high"]
+        for group, row in fig["devices"].items():
             count = amp[KEY[group][0]][KEY[group][1]]["instances"]
-            id_b, gm_b = abs(row["id"]) * count * 1e6, row["gm"] * count * 1e6
-            err = gm_b / p["gm_us"] - 1
-            worst.append((abs(err), name, group))
-            lines.append(f"| {name} | {group} | {p['id_ua']:.3g} | {id_b:.3g} | {p['gm_us']:.3g} | {gm_b:.3g} "
-                         f"| {err * 100:+.0f} % | {(abs(row['vds']) - abs(row['vdsat'])) * 1e3:.0f} |")
-    return lines, sorted(worst, reverse=True)
+            for kind, bench_value, predicted in (("id", abs(row["id"]) * count * 1e6, p["devices"][group]["id_ua"]),
+                                                 ("gm", row["gm"] * count * 1e6, p["devices"][group]["gm_us"])):
+                err = bench_value / predicted - 1
+                keep(kind, abs(err), c.name, f"{group} {kind} {err * 100:+.1f} %", PREDICTION_REL)
+        for loop in ("dm", "cm"):
+            err = fig[loop].crossover_hz / p[loop]["crossover_hz"] - 1
+            keep(f"{loop}_crossover", abs(err), c.name, f"{loop.upper()} crossover {err * 100:+.1f} %",
+                 PREDICTION_REL)
+            diff = fig[loop].phase_margin_deg - p[loop]["pm_deg"]
+            keep(f"{loop}_pm", abs(diff), c.name, f"{loop.upper()} phase margin {diff:+.1f} deg", PREDICTION_DEG)
+    return misses, largest
+
+
+def prediction_lines(chosen, bench, amp, tc=False):
+    """The sizer's loops and output common mode against the bench's, 1.1 code."""
+    pred = predicted_rows(amp, tc)
+    lines = ["| corner | DC loop gain, predicted / bench (dB) | DM crossover, predicted / bench (MHz) "
+             "| PM DM, predicted / bench (deg) | CM crossover, predicted / bench (MHz) "
+             "| PM CM, predicted / bench (deg) | output CM - vcm, predicted / bench (mV) |",
+             "|---|---|---|---|---|---|---|"]
+    for c in chosen:
+        r = bench.get(c.name)
+        if r is None or "error" in r or c.name not in pred:
+            continue
+        p, fig = pred[c.name], r["codes"]["high"]
+        lines.append(f"| {c.name} | {p['dm']['dc_db']:.1f} / {fig['dm'].dc_gain_db:.1f} "
+                     f"| {p['dm']['crossover_hz'] / 1e6:.2f} / {fig['dm'].crossover_hz / 1e6:.2f} "
+                     f"| {p['dm']['pm_deg']:.1f} / {fig['dm'].phase_margin_deg:.1f} "
+                     f"| {p['cm']['crossover_hz'] / 1e6:.2f} / {fig['cm'].crossover_hz / 1e6:.2f} "
+                     f"| {p['cm']['pm_deg']:.1f} / {fig['cm'].phase_margin_deg:.1f} "
+                     f"| {p['cm_error_mv']:+.1f} / {fig['cm_error_mv']:+.1f} |")
+    return lines
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="amplifier study of trimamp at the corners")
     ap.add_argument("--corners", default="all", help="all, or names separated by commas")
-    ap.add_argument("--tc", action="store_true", help="R_U by the model card at -40 and 125 C (review T1)")
+    ap.add_argument("--tc", action="store_true", help="R_U by the model card (review T1)")
     ap.add_argument("--array", default=None, help="extracted rarray netlist in place of the schematic")
     ap.add_argument("--no-startup", action="store_true")
     ap.add_argument("--startup-only", action="store_true", help="run the start-up states alone")
@@ -340,10 +412,17 @@ def main(argv=None):
         for line in s_lines:
             print(line)
         failures += s_fail
-    p_lines, worst = prediction_lines(chosen, bench, amp, [c.name for c in chosen][:1])
-    print()
-    for line in p_lines:
-        print(line)
+    if not args.startup_only:
+        print()
+        for line in prediction_lines(chosen, bench, amp, args.tc):
+            print(line)
+        misses, largest = prediction_misses(chosen, bench, amp, args.tc)
+        print()
+        for kind, (size, corner, what) in sorted(largest.items()):
+            print(f"largest {kind} deviation: {corner}: {what}")
+        for miss in misses:
+            print(f"study: prediction off by more than {PREDICTION_REL * 100:g} % or "
+                  f"{PREDICTION_DEG:g} deg: {miss}")
     if args.save:
         Path(args.save).write_text(json.dumps(saved(chosen, bench, states_, args), indent=1) + "\n")
     for f in failures:
@@ -370,7 +449,7 @@ def saved(chosen, bench, states_, args):
         row = {}
         for code, fig in r["codes"].items():
             gain_2k, error = hf_figures(fig["hf"], fig["dc_gain"], lsb)
-            row[code] = {"idd_ua": fig["idd_ua"], "dc_gain": fig["dc_gain"],
+            row[code] = {"idd_ua": fig["idd_ua"], "dc_gain": fig["dc_gain"], "cm_error_mv": fig["cm_error_mv"],
                          "gain_2k_lsb": gain_2k, "error_2k_lsb": error,
                          **{f"{loop}_{k}": getattr(fig[loop], a) for loop in ("dm", "cm")
                             for k, a in (("dc_db", "dc_gain_db"), ("crossover_hz", "crossover_hz"),

@@ -20,7 +20,7 @@ INPUTS = ROOT / "design" / "tia.inputs.toml"
 RECORD = ROOT / "design" / "tia.json"
 LIMITS = ROOT / "signoff" / "trimamp.limits.toml"
 WIDTH  = 5.0                                  # um, one instance, the tables' width
-FREQS  = np.logspace(1, 8, 281)               # Hz, loop-gain grid of the prediction
+FREQS  = np.logspace(-1, 8, 361)              # Hz, loop-gain grid of the prediction
 F_2K   = 2e3                                  # Hz, the specification's frequency
 CODES  = {"high": (ladder.TOP, 1), "low": (ladder.TOP, -1), "zero": (0, 1)}
 MIM_CA = 2.0e-15                              # F/um2, cap_mim_m3_1 (checked by a test)
@@ -43,12 +43,13 @@ class Inputs:
 
 
 KEYS = {
-    "targets":  ("loop_gain_db", "phase_margin_deg", "gain_2k_lsb", "saturation_margin_v",
+    "targets":  ("loop_gain_db", "phase_margin_deg", "phase_margin_allowance_deg", "crossover_max_hz",
+                 "gain_2k_lsb", "saturation_margin_v",
                  "supply_ua", "load_pf", "route_pf"),
     "currents": ("ibias_ua", "unit_ua", "tail_ua", "sink_ua", "out_ua", "bias_branch_ua",
                  "cmfb_tail_ua", "steered_share"),
     "lengths":  ("nmos_mirror", "pmos_mirror", "pair", "pmos_cascode", "nmos_cascode", "out", "cmfb_pair"),
-    "sizes":    ("pair_instances", "out_instances", "cascode_vds_v", "cmfb_pair_instances",
+    "sizes":    ("pair_instances", "out_instances", "pcas_instances", "pcas_diode_instances", "fold_vds_v", "sink_vds_v", "cmfb_pair_instances",
                  "cmfb_degeneration"),
     "compensation": ("cc_side_um", "rz_units", "cfb_side_um"),
 }
@@ -123,7 +124,8 @@ def devices(inp):
                        f"of {fold_units} units")
     if whole(c["cmfb_tail_ua"] / unit, "the CMFB load") < 1:
         raise TiaError("the CMFB tail is below one unit")
-    for key in ("pair_instances", "out_instances", "cmfb_pair_instances", "cmfb_degeneration"):
+    for key in ("pair_instances", "out_instances", "pcas_instances", "pcas_diode_instances", "cmfb_pair_instances",
+                "cmfb_degeneration"):
         if s[key] != int(s[key]):
             raise TiaError(f"[sizes] {key} must be a whole number")
     n = lambda t, length, count, role: Device(t, length, int(count), role)
@@ -131,13 +133,13 @@ def devices(inp):
         "ref":          n("nfet", l["nmos_mirror"], whole(c["ibias_ua"] / unit, "the reference"), "reference diode on ibias"),
         "bias_sink":    n("nfet", l["nmos_mirror"], whole(c["bias_branch_ua"] / unit, "a bias branch"), "sink of a bias branch"),
         "bias_p":       n("pfet", l["pmos_mirror"], whole(c["bias_branch_ua"] / unit, "a bias branch"), "PMOS diode and source of the bias line"),
-        "bias_pcas":    n("pfet", l["pmos_cascode"], whole(c["bias_branch_ua"] / unit, "a bias branch"), "diode of the PMOS cascode gate"),
+        "bias_pcas":    n("pfet", l["pmos_cascode"], s["pcas_diode_instances"], "diode of the PMOS cascode gate"),
         "bias_ncas":    n("nfet", l["nmos_cascode"], whole(c["bias_branch_ua"] / unit, "a bias branch"), "diode of the NMOS cascode gate"),
         "tail":         n("nfet", l["nmos_mirror"], whole(c["tail_ua"] / unit, "the tail"), "tail of the input pair"),
         "pair":         n("nfet", l["pair"], s["pair_instances"], "input pair, each side"),
         "fold_fixed":   n("pfet", l["pmos_mirror"], fold_units - steered, "folding source on pbias, each side"),
         "fold_steered": n("pfet", l["pmos_mirror"], steered, "folding source on the CMFB, each side"),
-        "pcas":         n("pfet", l["pmos_cascode"], whole(c["sink_ua"] / unit, "a cascode"), "PMOS cascode, each side"),
+        "pcas":         n("pfet", l["pmos_cascode"], s["pcas_instances"], "PMOS cascode, each side"),
         "ncas":         n("nfet", l["nmos_cascode"], whole(c["sink_ua"] / unit, "a cascode"), "NMOS cascode, each side"),
         "sink":         n("nfet", l["nmos_mirror"], whole(c["sink_ua"] / unit, "a sink"), "NMOS sink, each side"),
         "out":          n("nfet", l["out"], s["out_instances"], "output transistor, each side"),
@@ -167,10 +169,13 @@ def check_supply(inp):
 
 
 def resistor_units(inp, r_u):
-    units = round(inp.sizes["cascode_vds_v"] / (inp.currents["bias_branch_ua"] * 1e-6 * r_u))
-    if units < 1:
-        raise TiaError("the cascode VDS needs less than one resistor unit")
-    return units
+    """Units of Rpc and Rnc: the folding sources' and the sinks' VDS at tt."""
+    out = {}
+    for side, key in (("pcas", "fold_vds_v"), ("ncas", "sink_vds_v")):
+        out[side] = round(inp.sizes[key] / (inp.currents["bias_branch_ua"] * 1e-6 * r_u))
+        if out[side] < 1:
+            raise TiaError(f"[sizes] {key} needs less than one resistor unit")
+    return out
 
 
 # ======================================================================
@@ -189,9 +194,11 @@ class Op:
     vsb:    float
     vdsat:  float = 0.0
     gm:     float = 0.0
-    gds:    float = 0.0
+    gds:    float = 0.0  # channel
+    gsub:   float = 0.0  # impact ionization, drain to bulk
     cgg:    float = 0.0  # F
     cgd:    float = 0.0  # F
+    cgs:    float = 0.0  # F
 
     @property
     def margin(self):
@@ -226,8 +233,8 @@ class CornerModel:
         width = dev.instances * WIDTH
         self.ops[name] = Op(name, key, dev.type, dev.l_um, dev.instances, current, vgs, vds, vsb,
                             vdsat=point["vdsat"], gm=point["gm_id"] * current,
-                            gds=point["gds_id"] * current, cgg=point["cgg_w"] * width * 1e-15,
-                            cgd=point["cgd_w"] * width * 1e-15)
+                            gds=point["gds_id"] * current, gsub=point["gsub_id"] * current, cgg=point["cgg_w"] * width * 1e-15,
+                            cgd=point["cgd_w"] * width * 1e-15, cgs=point["cgs_w"] * width * 1e-15)
 
     def _diode(self, dev, current, vsb=0.0):
         v = 0.6
@@ -239,29 +246,43 @@ class CornerModel:
         c, o, m = self.inp.currents, self.ota, self.cmfb
         vdd, vcm = self.corner.vdd, self.corner.vdd / 2
         ua = 1e-6
-        ib, branch = c["ibias_ua"] * ua, c["bias_branch_ua"] * ua
+        ib = c["ibias_ua"] * ua
         half, sink, out = c["tail_ua"] / 2 * ua, c["sink_ua"] * ua, c["out_ua"] * ua
         unit = c["unit_ua"] * ua
         steered = o["fold_steered"].instances * unit
         fixed = o["fold_fixed"].instances * unit
-        drop = branch * self.units * self.r_u
 
-        # bias lines
+        # bias lines, each branch at its mirror's own VDS: the drops across
+        # Rpc and Rnc follow the branch currents
         v_ref = self._diode(o["ref"], ib)
-        sg_p = self._diode(o["bias_p"], branch)
-        pbias = vdd - sg_p
-        fp = vdd - drop
-        sg_pc = self._diode(o["bias_pcas"], branch, vsb=drop)
-        pcas = fp - sg_pc
-        sp = drop
-        gs_nc = self._diode(o["bias_ncas"], branch, vsb=drop)
-        ncas = sp + gs_nc
+        pbias, pcas, ncas = vdd - 0.8, 0.3, vdd / 2
+        for _ in range(3):
+            b_p = self._current(o["bias_sink"], v_ref, pbias)
+            sg_p = self._diode(o["bias_p"], b_p)
+            pbias = vdd - sg_p
+        for _ in range(3):
+            b_pc = self._current(o["bias_sink"], v_ref, pcas)
+            drop = b_pc * self.units["pcas"] * self.r_u
+            sg_pc = self._diode(o["bias_pcas"], b_pc, vsb=drop)
+            pcas = vdd - drop - sg_pc
+        for _ in range(3):
+            b_nc = self._current(o["bias_p"], sg_p, vdd - ncas)
+            drop_n = b_nc * self.units["ncas"] * self.r_u
+            gs_nc = self._diode(o["bias_ncas"], b_nc, vsb=drop_n)
+            ncas = drop_n + gs_nc
+        sp = drop_n
+        x = self._vgs(o["out"], out, vcm, 0.0)
 
-        # input pair, output stage, CMFB
+        # The folding node sits one cascode VSG above pcas. A diode denser
+        # than the cascode adds the difference of their VSG to I_b Rpc.
+        fp = vdd - drop
+        for _ in range(4):
+            fp = pcas + self._vgs(o["pcas"], sink, fp - x, vdd - fp)
+
+        # input pair, CMFB
         tail = vcm - 0.55
         for _ in range(4):
             tail = vcm - self._vgs(o["pair"], half, fp - tail, tail)
-        x = self._vgs(o["out"], out, vcm, 0.0)
         sg_s = self._diode(o["fold_steered"], steered)
         cmc = vdd - sg_s
         i_mc = c["cmfb_tail_ua"] / 2 * ua
@@ -271,21 +292,23 @@ class CornerModel:
         t_mc = s_mc
         sg_d = self._diode(m["load"], 2 * i_mc)
         self.nodes = {"ibias": v_ref, "pbias": pbias, "pcas": pcas, "ncas": ncas, "fp": fp, "sp": sp,
-                      "tail": tail, "xp": x, "cmc": cmc, "outp": vcm, "vgp": vcm, "cmfb_tail": t_mc}
+                      "tail": tail, "xp": x, "cmc": cmc, "outp": vcm, "vgp": vcm, "cmfb_tail": t_mc,
+                      "pcs": vdd - drop, "ncs": drop_n, "cmr": vdd - sg_d}
+        self.cm_error = self._cm_error(v_ref, pbias, fp, tail, sp, t_mc, s_mc, cmc)
 
         add = self._add
         add("MB0", "ref", o["ref"], ib, v_ref, v_ref, 0.0)
-        add("MBN1", "bias_sink", o["bias_sink"], branch, v_ref, pbias, 0.0)
-        add("MBP", "bias_p", o["bias_p"], branch, sg_p, sg_p, 0.0)
-        add("MBN2", "bias_sink", o["bias_sink"], branch, v_ref, pcas, 0.0)
-        add("MBPC", "bias_pcas", o["bias_pcas"], branch, sg_pc, sg_pc, drop)
-        add("MBP2", "bias_p", o["bias_p"], branch, sg_p, vdd - ncas, 0.0)
-        add("MBNC", "bias_ncas", o["bias_ncas"], branch, gs_nc, gs_nc, drop)
+        add("MBN1", "bias_sink", o["bias_sink"], b_p, v_ref, pbias, 0.0)
+        add("MBP", "bias_p", o["bias_p"], b_p, sg_p, sg_p, 0.0)
+        add("MBN2", "bias_sink", o["bias_sink"], b_pc, v_ref, pcas, 0.0)
+        add("MBPC", "bias_pcas", o["bias_pcas"], b_pc, sg_pc, sg_pc, drop)
+        add("MBP2", "bias_p", o["bias_p"], b_nc, sg_p, vdd - ncas, 0.0)
+        add("MBNC", "bias_ncas", o["bias_ncas"], b_nc, gs_nc, gs_nc, drop_n)
         add("MT", "tail", o["tail"], 2 * half, v_ref, tail, 0.0)
         add("M1P", "pair", o["pair"], half, vcm - tail, fp - tail, tail)
         add("MFP", "fold_fixed", o["fold_fixed"], fixed, sg_p, vdd - fp, 0.0)
         add("MSP", "fold_steered", o["fold_steered"], steered, sg_s, vdd - fp, 0.0)
-        add("MPCP", "pcas", o["pcas"], sink, fp - pcas, fp - x, drop)
+        add("MPCP", "pcas", o["pcas"], sink, fp - pcas, fp - x, vdd - fp)
         add("MNCP", "ncas", o["ncas"], sink, ncas - sp, x - sp, sp)
         add("MKP", "sink", o["sink"], sink, v_ref, sp, 0.0)
         add("MOP", "out", o["out"], out, x, vcm, 0.0)
@@ -294,20 +317,90 @@ class CornerModel:
         add("MC1", "pair", m["pair"], i_mc, vcm - s_mc, cmc - s_mc, s_mc)
         add("MCD1", "load", m["load"], 2 * i_mc, sg_d, sg_d, 0.0)
 
+    def _current(self, dev, vgs, vds, vsb=0.0):
+        """Current of a whole group at its terminal voltages, from the tables."""
+        t = self.tables[dev.type]
+        point = t.at(dev.l_um, vgs, min(max(vds, 0.05), 1.8), min(max(vsb, 0.0), 1.2))
+        return point["id_w"] * dev.instances * WIDTH
+
+    def _cm_error(self, v_ref, pbias, fp, tail, sp, t_mc, s_mc, cmc):
+        """Output common mode less vcm (V), from the mirrors' currents at their own VDS.
+
+        The CMFB settles where the steered sources carry what the folding node
+        needs beside the fixed share; the diode load's current at that cmc,
+        against the two CMFB tails, sets the pairs' imbalance and so the
+        output common mode through the degenerated pairs."""
+        o, m, vdd = self.ota, self.cmfb, self.corner.vdd
+        pair_half = self._current(o["tail"], v_ref, tail) / 2
+        sink = self._current(o["sink"], v_ref, sp)
+        branch = self._current(o["bias_sink"], v_ref, pbias)
+        sg_p = self._diode(o["bias_p"], branch)
+        fixed = self._current(o["fold_fixed"], sg_p, vdd - fp)
+        steered = pair_half + sink - fixed
+        if steered <= 0:
+            raise TiaError(f"{self.corner.name}: the fixed folding share alone carries the folding node's current")
+        sg_s = self._vgs(o["fold_steered"], steered, vdd - fp, 0.0)
+        load = self._current(m["load"], sg_s, sg_s)
+        tail_mc = self._current(m["tail"], v_ref, t_mc)
+        point = self.tables["nfet"].at(m["pair"].l_um, self.corner.vdd / 2 - s_mc,
+                                       min(max(cmc - s_mc, 0.05), 1.8), min(max(s_mc, 0.0), 1.2))
+        gm = point["gm_id"] * tail_mc
+        r_d = self.inp.sizes["cmfb_degeneration"] * self.r_u
+        return (load / 2 - tail_mc) * (r_d + 2 / gm)
+
+    def node_voltages(self, rz):
+        """Every node of ota and cmfb, by the names the cells' netlists give them.
+
+        Ports are named as trimamp's nets (outp, vgp, cmc, ibias); inner
+        nodes as ota.<node> and cmfb.<node>. Resistor chains carry their
+        current in equal steps; Rz and the CMFB's degeneration carry none."""
+        v, vdd = self.nodes, self.corner.vdd
+        r = {"pcas": self.units["pcas"], "ncas": self.units["ncas"], "rz": rz,
+             "degeneration": int(self.inp.sizes["cmfb_degeneration"])}
+        out_cm = v["outp"] + self.cm_error
+        out = {"outp": out_cm, "outn": out_cm, "vgp": v["vgp"], "vgn": v["vgp"], "cmc": v["cmc"],
+               "ibias": v["ibias"]}
+        ota = {"pbias": v["pbias"], "pcs": v["pcs"], "pcas": v["pcas"], "ncas": v["ncas"], "ncs": v["ncs"],
+               "tail": v["tail"], "fp": v["fp"], "fn": v["fp"], "xp": v["xp"], "xn": v["xp"],
+               "sp": v["sp"], "sn": v["sp"], "zp": v["xp"], "zn": v["xp"]}
+        for i in range(1, r["pcas"]):
+            ota[f"pc_{i}"] = vdd - (vdd - v["pcs"]) * i / r["pcas"]
+        for i in range(1, r["ncas"]):
+            ota[f"nc_{i}"] = v["ncs"] * (1 - i / r["ncas"])
+        for side in ("zp", "zn"):
+            for i in range(1, r["rz"]):
+                ota[f"{side}_{i}"] = v["xp"]
+        cmfb = {"cmr": v["cmr"], "t1a": v["cmfb_tail"], "t1b": v["cmfb_tail"], "t2a": v["cmfb_tail"],
+                "t2b": v["cmfb_tail"]}
+        for side in ("d1", "d2"):
+            for i in range(1, r["degeneration"]):
+                cmfb[f"{side}_{i}"] = v["cmfb_tail"]
+        out.update({f"ota.{k}": x for k, x in ota.items()})
+        out.update({f"cmfb.{k}": x for k, x in cmfb.items()})
+        return out
+
     # ------------------------------------------------------------------
     def margins(self):
         """(margin, group) of every group, least first."""
         return sorted((op.margin, op.name) for op in self.ops.values())
 
     def small_signal(self):
+        """Small-signal figures of one side: the folding node fp, the first-stage
+        node x behind the PMOS cascode, and the output. g_x is x's conductance
+        at DC with fp folded in, for the record and the hand checks."""
         p = self.ops
-        g_x = (p["MPCP"].gds * (p["MFP"].gds + p["MSP"].gds + p["M1P"].gds) / p["MPCP"].gm
-               + p["MNCP"].gds * p["MKP"].gds / p["MNCP"].gm)
+        g_fp = sum(p[k].gds + p[k].gsub for k in ("MFP", "MSP", "M1P"))
+        c_fp = p["MFP"].cgd + p["MSP"].cgd + p["M1P"].cgd + p["MPCP"].cgs
+        g_sp = p["MKP"].gds + p["MKP"].gsub
+        g_n = p["MNCP"].gds * g_sp / p["MNCP"].gm + p["MNCP"].gsub
+        gm_c, gds_c = p["MPCP"].gm, p["MPCP"].gds
+        g_x = gds_c * g_fp / (gm_c + gds_c + g_fp) + p["MPCP"].gsub + g_n
         c_x = p["MOP"].cgg + p["MPCP"].cgd + p["MNCP"].cgd
-        g_o = p["MOP"].gds + p["MLP"].gds
+        g_o = p["MOP"].gds + p["MOP"].gsub + p["MLP"].gds + p["MLP"].gsub
         c_o = self.inp.targets["load_pf"] * 1e-12 + p["MOP"].cgd + p["MLP"].cgd + p["MC1"].cgg
-        return {"gm1": p["M1P"].gm, "g_x": g_x, "c_x": c_x, "gm2": p["MOP"].gm, "g_o": g_o, "c_o": c_o,
-                "a1_db": 20 * math.log10(p["M1P"].gm / g_x)}
+        return {"gm1": p["M1P"].gm, "g_fp": g_fp, "c_fp": c_fp, "gm_c": gm_c, "gds_c": gds_c,
+                "g_n": g_n + p["MPCP"].gsub, "g_x": g_x, "c_x": c_x, "gm2": p["MOP"].gm, "g_o": g_o,
+                "c_o": c_o, "a1_db": 20 * math.log10(p["M1P"].gm / g_x)}
 
     def cm_path(self):
         """Transconductance from the output CM to the current into x, and the cmc pole."""
@@ -323,19 +416,22 @@ class CornerModel:
 # Loops by a small-signal model on the network
 # ======================================================================
 def amplifier(ss, cc, rz, y_load, freqs):
-    """v(out) for +1 A drawn from x (DM: gm1 v(vg)), loaded by y_load.
-    Nodes x, z (between Rz and Cc), out."""
+    """v(out) for +1 A drawn from the folding node fp (DM: gm1 v(vg)), loaded by
+    y_load. Nodes fp, x (behind the PMOS cascode), z (between Rz and Cc), out."""
     s = 2j * math.pi * np.asarray(freqs, dtype=float)
-    y = np.zeros((len(s), 3, 3), dtype=complex)
-    y[:, 0, 0] = ss["g_x"] + s * ss["c_x"] + 1 / rz
-    y[:, 0, 1] = y[:, 1, 0] = -1 / rz
-    y[:, 1, 1] = 1 / rz + s * cc
-    y[:, 1, 2] = y[:, 2, 1] = -s * cc
-    y[:, 2, 0] = ss["gm2"]
-    y[:, 2, 2] = ss["g_o"] + s * ss["c_o"] + s * cc + np.asarray(y_load)
-    drive = np.zeros((len(s), 3, 1), dtype=complex)
+    y = np.zeros((len(s), 4, 4), dtype=complex)
+    y[:, 0, 0] = ss["g_fp"] + s * ss["c_fp"] + ss["gm_c"] + ss["gds_c"]
+    y[:, 0, 1] = -ss["gds_c"]
+    y[:, 1, 0] = -(ss["gm_c"] + ss["gds_c"])
+    y[:, 1, 1] = ss["gds_c"] + ss["g_n"] + s * ss["c_x"] + 1 / rz
+    y[:, 1, 2] = y[:, 2, 1] = -1 / rz
+    y[:, 2, 2] = 1 / rz + s * cc
+    y[:, 2, 3] = y[:, 3, 2] = -s * cc
+    y[:, 3, 1] = ss["gm2"]
+    y[:, 3, 3] = ss["g_o"] + s * ss["c_o"] + s * cc + np.asarray(y_load)
+    drive = np.zeros((len(s), 4, 1), dtype=complex)
     drive[:, 0, 0] = -1.0
-    return np.linalg.solve(y, drive)[:, 2, 0]
+    return np.linalg.solve(y, drive)[:, 3, 0]
 
 
 @dataclass
@@ -345,21 +441,39 @@ class Loops:
     gain_2k:  float          # LSB, | |G(2 kHz)| - G(DC) |
     error_2k: float          # LSB, |G(2 kHz) - G(DC)|
     dc_gain:  float          # closed-loop gain at DC, 1.1 code
+    dm_zero:  probe.Figures  # D = 0
+    cm_zero:  probe.Figures
+
+    @property
+    def pm_dm(self):
+        return min(self.dm.phase_margin_deg, self.dm_zero.phase_margin_deg)
+
+    @property
+    def pm_cm(self):
+        return min(self.cm.phase_margin_deg, self.cm_zero.phase_margin_deg)
 
 
-def loops(model, net, cc, rz, freqs=FREQS):
+def loop_figures(model, net, code, cc, rz, freqs=FREQS):
+    """DM and CM loop figures at one code."""
     ss = model.small_signal()
-    mag, sign = CODES["high"]
-    beta, y_load = net.cached(freqs, mag, sign)
-    a_dm = ss["gm1"] * amplifier(ss, cc, rz, y_load, freqs)
-    t_dm = a_dm * beta
+    beta, y_load = net.cached(freqs, *CODES[code])
+    a = amplifier(ss, cc, rz, y_load, freqs)
     g_cm, g_d, c_cmc = model.cm_path()
     s = 2j * math.pi * np.asarray(freqs)
-    t_cm = g_cm / (1 + s * c_cmc / g_d) * amplifier(ss, cc, rz, y_load, freqs)
     try:
-        dm, cm = probe.figures(freqs, t_dm), probe.figures(freqs, t_cm)
+        return (probe.figures(freqs, ss["gm1"] * a * beta),
+                probe.figures(freqs, g_cm / (1 + s * c_cmc / g_d) * a))
     except probe.ProbeError as err:
-        raise TiaError(f"{model.corner.name}: the predicted loop: {err}") from None
+        raise TiaError(f"{model.corner.name}: the predicted loop at the code {code}: {err}") from None
+
+
+def loops(model, net, cc, rz, net_zero=None, freqs=FREQS):
+    """Loops at the 1.1 code and at D = 0 (net_zero: the network with D = 0's
+    switch capacitance), and the closed-loop gain at DC and 2 kHz."""
+    ss = model.small_signal()
+    mag, sign = CODES["high"]
+    dm, cm = loop_figures(model, net, "high", cc, rz, freqs)
+    dm_zero, cm_zero = loop_figures(model, net_zero or net, "zero", cc, rz, freqs)
 
     # closed-loop gain at DC and 2 kHz
     f2 = np.array([freqs[0], F_2K])
@@ -367,7 +481,7 @@ def loops(model, net, cc, rz, freqs=FREQS):
     g = net.gain(f2, mag, sign, aol=a2)
     g_low = net.gain(f2[:1], *CODES["low"], aol=a2[:1])
     lsb = (g[0].real - g_low[0].real) / (2 ** (ladder.BITS + 1) - 1)
-    return Loops(dm, cm, abs(abs(g[1]) - g[0].real) / lsb, abs(g[1] - g[0]) / lsb, g[0].real)
+    return Loops(dm, cm, abs(abs(g[1]) - g[0].real) / lsb, abs(g[1] - g[0]) / lsb, g[0].real, dm_zero, cm_zero)
 
 
 class CachedNetwork(Network):
@@ -385,50 +499,61 @@ class CachedNetwork(Network):
 # ======================================================================
 # Sizing
 # ======================================================================
+COLUMNS = {"kit": "R_U as the kit is installed", "card": "R_U by the model card"}
+
+
 class Sizer:
-    def __init__(self, inp, rec, ladder_data, sw, kit=None, limits=LIMITS, tc=False):
+    """The amplifier at every corner in both columns of R_U (plan, item 4):
+    as ngspice runs the kit (kit) and by the model card's tc1 and tc2 (card)."""
+
+    def __init__(self, inp, rec, ladder_data, sw, kit=None, limits=LIMITS, columns=tuple(COLUMNS)):
         self.inp, self.rec, self.sw = inp, rec, sw
         self.ladder_data = ladder_data
         self.kit = kit or Kit()
         self.card = self.kit.xhigh_po_card()
         self.corners = kit_corners(limits)
-        self.tc = tc
         self.ota, self.cmfb = devices(inp)
         self.supply = check_supply(inp)
         r_u_tt = self.card.resistance(rec.w, rec.l)
         self.units = resistor_units(inp, r_u_tt)
         self.r_on = {row["corner"]: row["r_on_b0_ohm"] for row in sw["predicted"]["corners"]}
         self._nets = {}
-        self.models = {c.name: CornerModel(inp, self.ota, self.cmfb, c, self.r_u(c), self.units, rec)
-                       for c in self.corners}
+        self.columns = {col: {c.name: CornerModel(inp, self.ota, self.cmfb, c, self.r_u(c, col), self.units, rec)
+                              for c in self.corners} for col in columns}
+        self.models = self.columns[columns[0]]
 
-    def r_u(self, corner):
-        """R_U at a corner: as ngspice runs the kit, or by the model card's tc1 and tc2 (tc)."""
-        return self.card.resistance(self.rec.w, self.rec.l, corner.res, corner.temp if self.tc else None)
+    def r_u(self, corner, column="kit"):
+        """R_U at a corner: as ngspice runs the kit, or by the model card's tc1 and tc2."""
+        return self.card.resistance(self.rec.w, self.rec.l, corner.res,
+                                    corner.temp if column == "card" else None)
 
-    def switch_capacitance(self, corner):
-        """Capacitance the leg switches hang on a virtual ground at the end codes,
-        from the tables: every leg on, its gate to vg closed (both channels) and
-        its gate to vcm open (overlaps on the leg side)."""
+    def switch_capacitance(self, corner, column="kit", code="high"):
+        """Capacitance the leg switches hang on a virtual ground, from the tables.
+        At the end codes every leg is on: its gate to vg closed (both channels)
+        and its gate to vcm open (overlaps on the leg side). At D = 0 only the
+        half-LSB leg's gate is closed; every other leg's gate to vg is open and
+        hangs its overlap on vg."""
         unit = self.sw["unit"]
         legs = self.sw["leg_units"]
-        units = sum(legs[f"b{i}"] for i in range(ladder.BITS)) + legs["half"]
-        model = self.models[corner.name]
+        bits = sum(legs[f"b{i}"] for i in range(ladder.BITS))
+        on_units = bits + legs["half"] if code != "zero" else legs["half"]
+        off_units = 0 if code != "zero" else bits
+        model = self.columns[column][corner.name]
         vcm = corner.vdd / 2
-        total = 0.0
+        closed = opened = 0.0
         for kind, on in (("nfet", corner.vdd - vcm), ("pfet", vcm)):
             t = model.tables[kind]
-            closed = t.at(unit["l_um"], on, 0.05, 0.0 if kind == "nfet" else corner.vdd - vcm)["cgg_w"]
-            opened = t.at(unit["l_um"], 0.0, vcm, 0.0)["cgd_w"]
-            total += (closed + opened) * unit["w_um"] * unit["fingers"]
-        return units * total * 1e-15
+            closed += t.at(unit["l_um"], on, 0.05, 0.0 if kind == "nfet" else corner.vdd - vcm)["cgg_w"]
+            opened += t.at(unit["l_um"], 0.0, vcm, 0.0)["cgd_w"]
+        width = unit["w_um"] * unit["fingers"]
+        return (on_units * (closed + opened) + off_units * opened) * width * 1e-15
 
-    def network(self, corner, c_fb):
-        key = (corner.name, round(c_fb * 1e18))
+    def network(self, corner, c_fb, column="kit", code="high"):
+        key = (column, corner.name, round(c_fb * 1e18), code == "zero")
         if key not in self._nets:
-            model = self.models[corner.name]
+            model = self.columns[column][corner.name]
             c_vg = (self.inp.targets["route_pf"] * 1e-12 + model.ops["M1P"].cgg
-                    + self.switch_capacitance(corner))
+                    + self.switch_capacitance(corner, column, code))
             r_mux = ladder_r_mux(self.ladder_data, corner.name)
             self._nets[key] = CachedNetwork(self.rec, model.r_u, r_on_b0=self.r_on.get(corner.name, 0.0),
                                       r_mux=r_mux, c_unit=unit_capacitance(self.rec.w, self.rec.l, corner.cap, self.kit),
@@ -436,27 +561,39 @@ class Sizer:
         return self._nets[key]
 
     def evaluate(self, cc_side, rz_units, cfb_side):
-        """Figures at every corner, and the reasons a candidate fails."""
+        """Figures at every corner of each column, and the reasons a candidate fails."""
         t = self.inp.targets
         cc, cfb = MIM_CA * cc_side ** 2, MIM_CA * cfb_side ** 2
         out, reasons = {}, []
-        for c in self.corners:
-            model = self.models[c.name]
-            lp = loops(model, self.network(c, cfb), cc, rz_units * model.r_u)
-            out[c.name] = lp
-            if lp.dm.dc_gain_db < t["loop_gain_db"]:
-                reasons.append(f"{c.name}: DC loop gain {lp.dm.dc_gain_db:.1f} dB below {t['loop_gain_db']:g} dB")
-            for name, fig in (("DM", lp.dm), ("CM", lp.cm)):
-                if fig.phase_margin_deg < t["phase_margin_deg"]:
-                    reasons.append(f"{c.name}: {name} phase margin {fig.phase_margin_deg:.1f} deg "
-                                   f"below {t['phase_margin_deg']:g} deg")
-            if lp.gain_2k > t["gain_2k_lsb"]:
-                reasons.append(f"{c.name}: gain at 2 kHz {lp.gain_2k:.3f} LSB past {t['gain_2k_lsb']:g} LSB")
+        for col, models in self.columns.items():
+            out[col] = {}
+            for c in self.corners:
+                model = models[c.name]
+                lp = loops(model, self.network(c, cfb, col), cc, rz_units * model.r_u,
+                           self.network(c, cfb, col, "zero"))
+                out[col][c.name] = lp
+                where = c.name + ("" if col == "kit" else ", R_U by the model card")
+                if lp.dm.dc_gain_db < t["loop_gain_db"]:
+                    reasons.append(f"{where}: DC loop gain {lp.dm.dc_gain_db:.1f} dB below {t['loop_gain_db']:g} dB")
+                least_pm = t["phase_margin_deg"] + t["phase_margin_allowance_deg"]
+                for name, pm in (("DM", lp.pm_dm), ("CM", lp.pm_cm)):
+                    if pm < least_pm:
+                        reasons.append(f"{where}: {name} phase margin {pm:.1f} deg below "
+                                       f"{t['phase_margin_deg']:g} deg and the allowance of "
+                                       f"{t['phase_margin_allowance_deg']:g} deg")
+                for name, fig in (("DM", lp.dm), ("DM at D = 0", lp.dm_zero), ("CM", lp.cm),
+                                  ("CM at D = 0", lp.cm_zero)):
+                    if fig.crossover_hz > t["crossover_max_hz"]:
+                        reasons.append(f"{where}: {name} crossover {fig.crossover_hz / 1e6:.2f} MHz past "
+                                       f"the model's range of {t['crossover_max_hz'] / 1e6:g} MHz")
+                if lp.gain_2k > t["gain_2k_lsb"]:
+                    reasons.append(f"{where}: gain at 2 kHz {lp.gain_2k:.3f} LSB past {t['gain_2k_lsb']:g} LSB")
         return out, reasons
 
     def check_bias(self):
         t = self.inp.targets
-        worst = min((m.margins()[0] + (c,) for c, m in self.models.items()))
+        worst = min(m.margins()[0] + (c + ("" if col == "kit" else ", R_U by the model card"),)
+                    for col, models in self.columns.items() for c, m in models.items())
         if worst[0] < t["saturation_margin_v"]:
             raise TiaError(f"{worst[2]}: {worst[1]} has {worst[0] * 1e3:.0f} mV of VDS above VDSAT, "
                            f"less than the target of {t['saturation_margin_v'] * 1e3:.0f} mV")
@@ -497,29 +634,46 @@ def _round(x, digits=6):
     return float(f"{x:.{digits}g}")
 
 
+def corner_row(model, lp, rz):
+    """One corner's predicted operating point and loops, as the record keeps them."""
+    ss = model.small_signal()
+    return {
+        "corner": model.corner.name,
+        "r_u_ohm": _round(model.r_u),
+        "cm_error_mv": _round(model.cm_error * 1e3, 3),
+        "nodes_v": {k: _round(v, 4) for k, v in model.node_voltages(rz).items()},
+        "devices": {op.name: {"id_ua": _round(op.id * 1e6), "gm_us": _round(op.gm * 1e6),
+                              "gds_ns": _round(op.gds * 1e9), "gsub_ns": _round(op.gsub * 1e9),
+                              "vgs_v": _round(op.vgs, 4), "vds_v": _round(op.vds, 4),
+                              "margin_v": _round(op.margin, 3)}
+                    for op in model.ops.values()},
+        "first_stage_db": _round(ss["a1_db"], 4),
+        "ota_gain_db": _round(ss["a1_db"] + 20 * math.log10(ss["gm2"] / ss["g_o"]), 4),
+        "dm": {"dc_db": _round(lp.dm.dc_gain_db, 4), "crossover_hz": _round(lp.dm.crossover_hz, 4),
+               "pm_deg": _round(lp.dm.phase_margin_deg, 4)},
+        "cm": {"dc_db": _round(lp.cm.dc_gain_db, 4), "crossover_hz": _round(lp.cm.crossover_hz, 4),
+               "pm_deg": _round(lp.cm.phase_margin_deg, 4)},
+        "zero": {"dm": {"crossover_hz": _round(lp.dm_zero.crossover_hz, 4),
+                        "pm_deg": _round(lp.dm_zero.phase_margin_deg, 4)},
+                 "cm": {"crossover_hz": _round(lp.cm_zero.crossover_hz, 4),
+                        "pm_deg": _round(lp.cm_zero.phase_margin_deg, 4)}},
+        "pm_dm_deg": _round(lp.pm_dm, 4), "pm_cm_deg": _round(lp.pm_cm, 4),
+        "gain_2k_lsb": _round(lp.gain_2k, 4), "error_2k_lsb": _round(lp.error_2k, 4),
+    }
+
+
 def record(sizer, choice):
     area, cc_side, rz, cfb_side, figs = choice
     inp = sizer.inp
     dev = lambda d: {"type": d.type, "l_um": d.l_um, "instances": d.instances, "role": d.role}
-    corners = []
-    for c in sizer.corners:
-        model, lp = sizer.models[c.name], figs[c.name]
-        ss = model.small_signal()
-        corners.append({
-            "corner": c.name,
-            "r_u_ohm": _round(model.r_u),
-            "nodes_v": {k: _round(v, 4) for k, v in model.nodes.items()},
-            "devices": {op.name: {"id_ua": _round(op.id * 1e6), "gm_us": _round(op.gm * 1e6),
-                                  "gds_ns": _round(op.gds * 1e9), "vgs_v": _round(op.vgs, 4),
-                                  "vds_v": _round(op.vds, 4), "margin_v": _round(op.margin, 3)}
-                        for op in model.ops.values()},
-            "ota_gain_db": _round(ss["a1_db"] + 20 * math.log10(ss["gm2"] / ss["g_o"]), 4),
-            "dm": {"dc_db": _round(lp.dm.dc_gain_db, 4), "crossover_hz": _round(lp.dm.crossover_hz, 4),
-                   "pm_deg": _round(lp.dm.phase_margin_deg, 4)},
-            "cm": {"dc_db": _round(lp.cm.dc_gain_db, 4), "crossover_hz": _round(lp.cm.crossover_hz, 4),
-                   "pm_deg": _round(lp.cm.phase_margin_deg, 4)},
-            "gain_2k_lsb": _round(lp.gain_2k, 4), "error_2k_lsb": _round(lp.error_2k, 4),
-        })
+    rows = {col: [corner_row(models[c.name], figs[col][c.name], rz) for c in sizer.corners]
+            for col, models in sizer.columns.items()}
+    every = [(x, col) for col, r in rows.items() for x in r]
+
+    def least(key):
+        value, corner, col = min((key(x), x["corner"], col) for x, col in every)
+        return {"value": _round(value, 4), "corner": corner, "r_u": col}
+
     return {
         "generated": ("by hoytrim's amplifier sizer (hoytrim/tia.py, make size) from design/tia.inputs.toml, "
                       "design/ladder.json, design/switches.json, the gm/ID tables and "
@@ -528,26 +682,33 @@ def record(sizer, choice):
                   "and a CMFB of two degenerated pairs that steers part of each folding source. "
                   "Every transistor is whole instances 5 um wide; resistors are units of the "
                   "ladder record's res_xhigh_po; Cc and C_FB are cap_mim_m3_1 squares. Figures "
-                  "are predictions from the gm/ID tables and the network's AC model, R_U as "
-                  "ngspice runs the kit."),
-        "inputs": {"targets": inp.targets, "currents": inp.currents},
+                  "are predictions from the gm/ID tables (the kit in its own mode, hsa, with the "
+                  "substrate current's conductance) and the network's AC model; corners with R_U "
+                  "as ngspice runs the kit, corners_card with R_U by the model card's tc1 and tc2."),
+        "inputs": {"targets": inp.targets, "currents": inp.currents, "lengths": inp.lengths,
+                   "sizes": inp.sizes},
         "ota": {k: dev(v) for k, v in sizer.ota.items()},
         "cmfb": {k: dev(v) for k, v in sizer.cmfb.items()},
         "resistors": {"unit": {"w_um": sizer.rec.w, "l_um": sizer.rec.l},
-                      "pcas": sizer.units, "ncas": sizer.units, "rz": rz,
+                      "pcas": sizer.units["pcas"], "ncas": sizer.units["ncas"], "rz": rz,
                       "degeneration": int(inp.sizes["cmfb_degeneration"])},
         "caps": {"cc": {"w_um": cc_side, "l_um": cc_side}, "cfb": {"w_um": cfb_side, "l_um": cfb_side}},
         "ibias_ua": inp.currents["ibias_ua"],
         "predicted": {
             "supply_ua": _round(sizer.supply),
             "worst": {
-                "loop_gain_db": _round(min(x["dm"]["dc_db"] for x in corners), 4),
-                "pm_dm_deg": _round(min(x["dm"]["pm_deg"] for x in corners), 4),
-                "pm_cm_deg": _round(min(x["cm"]["pm_deg"] for x in corners), 4),
-                "gain_2k_lsb": _round(max(x["gain_2k_lsb"] for x in corners), 4),
+                "loop_gain_db": least(lambda x: x["dm"]["dc_db"])["value"],
+                "pm_dm_deg": least(lambda x: x["pm_dm_deg"])["value"],
+                "pm_cm_deg": least(lambda x: x["pm_cm_deg"])["value"],
+                "gain_2k_lsb": _round(max(x["gain_2k_lsb"] for x, _ in every), 4),
                 "margin_v": _round(sizer.check_bias()[0], 3),
+                "cm_error_mv": _round(max((x["cm_error_mv"] for x, _ in every), key=abs), 3),
             },
-            "corners": corners,
+            "where": {"loop_gain_db": least(lambda x: x["dm"]["dc_db"]),
+                      "pm_dm_deg": least(lambda x: x["pm_dm_deg"]),
+                      "pm_cm_deg": least(lambda x: x["pm_cm_deg"])},
+            "corners": rows["kit"],
+            **({"corners_card": rows["card"]} if "card" in rows else {}),
         },
     }
 

@@ -8,26 +8,16 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hoytrim import ROOT, codes, ladder, netlist, spice, switches, tia
+from hoytrim.checks import state
 from hoytrim.kit import Kit, KitError
 
 TEMPLATE = "benches/weight.sp.j2"
 RUNS     = ROOT / "build" / "runs" / "weight"
 BITS     = (1, 1, 1, 1, 1, 1, 0)          # b0..b6, the 1.1 code
-RAIL_MARGIN = 0.05                        # V, every printed node inside the rails by
 
 # targets of one load and op on one core
 SECONDS_MAX = 5.0
 RSS_MAX_MB  = 500.0
-
-# amplifier nodes: block path and key of the sizer's nodes_v
-NODES = {"outp": "outp", "outn": "outp", "xblock.vgp": "vgp", "xblock.vgn": "vgp",
-         "xblock.cmc": "cmc", "ibias": "ibias",
-         "xblock.xota.xp": "xp", "xblock.xota.xn": "xp", "xblock.xota.zp": "xp",
-         "xblock.xota.zn": "xp", "xblock.xota.fp": "fp", "xblock.xota.fn": "fp",
-         "xblock.xota.sp": "sp", "xblock.xota.sn": "sp", "xblock.xota.tail": "tail",
-         "xblock.xota.pbias": "pbias", "xblock.xota.pcas": "pcas", "xblock.xota.ncas": "ncas",
-         "xblock.xcmfb.cmr": "cmc", "xblock.xcmfb.t1a": "cmfb_tail", "xblock.xcmfb.t1b": "cmfb_tail",
-         "xblock.xcmfb.t2a": "cmfb_tail", "xblock.xcmfb.t2b": "cmfb_tail"}
 
 # /usr/bin/time -v lines
 TIME_FIELDS = {
@@ -55,16 +45,13 @@ class Weight:
 # ======================================================================
 # Deck
 # ======================================================================
-def nodeset(amp, corner):
-    """.nodeset rows of every amplifier node from the sizer's node voltages."""
-    row = next((c for c in amp["predicted"]["corners"] if c["corner"] == corner.name), None)
-    if row is None:
-        raise WeightError(f"the amplifier record has no prediction at {corner.name}")
+def amplifier_nodes(amp, corner):
+    """Deck node -> the sizer's voltage, for every amplifier node inside Xblock."""
     try:
-        items = [f"v({node})={float(row['nodes_v'][key]):.4g}" for node, key in NODES.items()]
-    except (KeyError, TypeError, ValueError) as err:
-        raise WeightError(f"the amplifier record's nodes at {corner.name}: {err}") from None
-    return [" ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+        row = state.corner_row(amp, corner.name)
+        return state.deck_nodes(row.get("nodes_v"), block="xblock.")
+    except state.StateError as err:
+        raise WeightError(str(err)) from None
 
 
 def cell_files(folder, rec, sw, amp):
@@ -81,11 +68,12 @@ def render(corner, amp, cells, kit):
         model_lines = kit.corner_lines(corner)
     except KitError as err:
         raise WeightError(str(err)) from None
+    nodes = amplifier_nodes(amp, corner)
     return netlist.env().get_template(TEMPLATE).render(
         corner=corner, model_lines=model_lines, cells=[str(c) for c in cells],
         ibias=amp["ibias_ua"] * 1e-6, load=amp["inputs"]["targets"]["load_pf"] * 1e-12,
         bits=BITS, code="".join(str(b) for b in reversed(BITS)),
-        nodeset=nodeset(amp, corner), nodes=list(NODES))
+        nodeset=state.nodeset_rows(nodes), nodes=list(nodes))
 
 
 # ======================================================================
@@ -128,21 +116,14 @@ def read_time(path):
             int(found["rss_kb"]) * 1024 / 1e6)
 
 
-def read_nodes(path, corner):
-    """Printed supply current and node voltages; every node inside the rails by RAIL_MARGIN."""
+def read_nodes(path, corner, amp):
+    """Printed supply current and node voltages, proven as the block's state."""
+    nodes = list(amplifier_nodes(amp, corner))
     try:
-        values = spice.printed(path)
-    except spice.SpiceError as err:
+        values = state.prove_log(path, nodes, corner.vdd, state.supply_of(amp))
+    except state.StateError as err:
         raise WeightError(str(err)) from None
-    missing = [n for n in ["idd", *NODES] if n not in values]
-    if missing:
-        raise WeightError(f"{path}: the op printed no {', '.join(missing)}")
-    outside = [f"{n} {values[n]:.4g} V" for n in NODES
-               if not RAIL_MARGIN <= values[n] <= corner.vdd - RAIL_MARGIN]
-    if outside:
-        raise WeightError(f"{path}: the op is not the block's state, nodes within "
-                          f"{RAIL_MARGIN * 1000:g} mV of a rail or past it: {', '.join(outside)}")
-    return values["idd"], {n: values[n] for n in NODES}
+    return values["idd"], {n: values[n] for n in nodes}
 
 
 def measure(corner, rec, sw, amp, kit, folder):
@@ -153,7 +134,7 @@ def measure(corner, rec, sw, amp, kit, folder):
     except spice.SpiceError as err:
         raise WeightError(str(err)) from None
     seconds, cpu, rss = read_time(folder / "run" / spice.TIME)
-    idd, nodes = read_nodes(folder / "run" / spice.LOG, corner)
+    idd, nodes = read_nodes(folder / "run" / spice.LOG, corner, amp)
     return Weight(seconds=seconds, cpu=cpu, rss_mb=rss, idd=idd, nodes=nodes)
 
 

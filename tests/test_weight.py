@@ -8,7 +8,7 @@ import sys
 import pytest
 
 from hoytrim import ROOT, spice, tia, weight
-from hoytrim.kit import corners
+from hoytrim.kit import Kit, corners
 from hoytrim.weight import Weight, WeightError
 
 CORNERS = {c.name: c for c in corners()}
@@ -79,35 +79,39 @@ def _log(tmp_path, values):
     return path
 
 
-def test_state_inside_the_rails_by_50_mv(tmp_path):
+def _nodes():
+    return weight.amplifier_nodes(_amp(), CORNERS["tt"])
+
+
+def test_state_of_the_block_by_the_common_proof(tmp_path):
     tt = CORNERS["tt"]
-    values = {"idd": 2.8e-5, **{n: 0.9 for n in weight.NODES}}
-    values["xblock.xota.fp"] = tt.vdd - 0.051
-    values["xblock.xota.tail"] = 0.051
-    assert weight.read_nodes(_log(tmp_path, values), tt)[0] == 2.8e-5
-    for node, bad in (("xblock.xota.fp", tt.vdd - 0.049), ("outp", 0.049), ("outn", -0.95)):
+    values = {"idd": 2.8e-5, **_nodes()}
+    values["xblock.xota.fp"] = tt.vdd + 0.049
+    assert weight.read_nodes(_log(tmp_path, values), tt, _amp())[0] == 2.8e-5
+    for node, bad in (("xblock.xota.fp", tt.vdd + 0.051), ("outp", -0.051), ("outn", -0.95)):
         wrong = dict(values, **{node: bad})
-        with pytest.raises(WeightError, match=f"not the block's state.*{node}"):
-            weight.read_nodes(_log(tmp_path, wrong), tt)
+        with pytest.raises(WeightError, match=f"not the block's state: node {node} "):
+            weight.read_nodes(_log(tmp_path, wrong), tt, _amp())
 
 
 def test_state_of_a_missing_node_or_log_fails(tmp_path):
-    values = {"idd": 2.8e-5, **{n: 0.9 for n in weight.NODES}}
+    values = {"idd": 2.8e-5, **_nodes()}
     del values["xblock.xcmfb.cmr"]
     with pytest.raises(WeightError, match="printed no xblock.xcmfb.cmr"):
-        weight.read_nodes(_log(tmp_path, values), CORNERS["tt"])
+        weight.read_nodes(_log(tmp_path, values), CORNERS["tt"], _amp())
     with pytest.raises(WeightError, match="no ngspice log"):
-        weight.read_nodes(tmp_path / "none.log", CORNERS["tt"])
+        weight.read_nodes(tmp_path / "none.log", CORNERS["tt"], _amp())
 
 
 def test_nodeset_of_every_node_and_a_missing_corner():
-    rows = weight.nodeset(_amp(), CORNERS["tt"])
-    named = [item.split("=")[0] for row in rows for item in row.split()]
-    assert named == [f"v({n})" for n in weight.NODES]
+    text = weight.render(CORNERS["tt"], _amp(), [], Kit())
+    named = [item.split("=")[0] for line in text.splitlines() if line.startswith(".nodeset")
+             for item in line.split()[1:]]
+    assert named == [f"v({n})" for n in _nodes()]
     amp = _amp()
     amp["predicted"]["corners"] = [c for c in amp["predicted"]["corners"] if c["corner"] != "tt"]
     with pytest.raises(WeightError, match="no prediction at tt"):
-        weight.nodeset(amp, CORNERS["tt"])
+        weight.amplifier_nodes(amp, CORNERS["tt"])
 
 
 def test_timed_run_without_gnu_time_fails(tmp_path, monkeypatch):

@@ -206,7 +206,14 @@ def state_deck(body, nodes, vdd, state, ramp=RAMP, settle=False):
         title = f"startup state {state}: every listed node from {level:g} V, settled {ramp.hold * 1e3:g} ms"
         guesses = ["", "* start"] + [".ic " + " ".join(f"{vector(n)}={level:.6g}" for n in row)
                                      for row in _rows(nodes)]
-        analysis = f"tran {ramp.step:.6g} {ramp.hold:.6g} uic"
+
+        # ngspice's first step after uic is a tenth of the print step. With
+        # 2 us, the first step of the amplifier's state from vss at tt put
+        # its virtual grounds at 2.3 V on a 1.8 V supply, where they stayed
+        # for the 2 ms, while an op from there fell back into the block's
+        # state. A print step of a hundredth of that, with the same largest
+        # step, settled to the block's state.
+        analysis = f"tran {ramp.step / 100:.6g} {ramp.hold:.6g} 0 {ramp.step:.6g} uic"
     else:
         level = 0.0 if state == "low" else vdd
         title = f"startup state {state}: every listed node from {level:g} V"

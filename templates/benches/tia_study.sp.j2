@@ -9,7 +9,7 @@
 .include {{ path }}
 {%- endfor %}
 .temp {{ "%g" % corner.temp }}
-.option klu
+.option klu reltol=1e-6 vntol=1e-9
 
 
 * supplies, inputs at signal ground
