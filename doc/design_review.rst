@@ -281,9 +281,10 @@ Table 3 lists the findings of the review of the end-gain change.
        record's budget is re-run with the predicted loop gain of every
        corner. Fixed.
      - The nominal term in test_point_of_review_e1_is_refused_near_0_00178.
-       The study at 13 corners: 89.0 dB or more of loop gain ("Amplifier of
-       trimamp", section 5). The budget with the amplifier, 0.001656 at
-       ss_cold_lv (design/ladder.json of make size on 2026-12-25, "End
+       The study at 13 corners: 97.0 dB or more of loop gain with R_U as
+       installed, 92.6 dB or more by the model card ("Amplifier of
+       trimamp", sections 5 and 8). The budget with the amplifier, 0.001649
+       at ss_cold_lv (design/ladder.json of make size on 2026-12-25, "End
        gains under resistor mismatch", section 5).
 
 
@@ -406,15 +407,17 @@ corners cover the three findings.
      - high
      - Studies take R_U at each temperature from the model card by the
        unit's equivalent length (hoytrim/network.py, tc_length), and
-       signoff's corners see the kit as installed. The amplifier's study
-       runs the eight hot and cold corners both ways. In part: with the
-       model card's R_U the loop gain at ss_hot_lv is 85.5 dB, under the
-       86 dB target, because Rpc and Rnc shrink with R_U; the sizer does
-       not yet size against the model card's R_U. Pending row
-       hoytrim:tia:sizer.
-     - "Amplifier of trimamp", section 8 (make study and make study-tc).
-       tests/test_network.py holds the equivalent length against ngspice
-       at 125 C.
+       signoff's corners see the kit as installed. The sizer sizes every
+       corner in both columns of R_U, and the study runs the 13 corners both
+       ways. The cascode gate's diode, denser than the cascode, adds a VSG
+       difference that rises with temperature to the drop across Rpc,
+       which falls with it. By the model card the least DC loop gain is
+       92.6 dB (ss_hot_lv), against 85.5 dB on the design of commit
+       acb80fb. Fixed.
+     - "Amplifier of trimamp", section 8 (make study and make study-tc on
+       2026-12-25). tests/test_tia.py, the study's least DC loop gain in
+       both columns of R_U; tests/test_network.py holds the equivalent
+       length against ngspice at 125 C.
    * - T2. A CMFB with a small steered share has a second DC state
      - With one third of the PMOS folding current steered by the CMFB, the
        operating point at ss, -40 C, 1.62 V from a poor guess settled with
@@ -431,7 +434,10 @@ corners cover the three findings.
      - tests/test_startup.py (two states just past and just inside the
        tolerance in both orders, a latch refused, missing and cut runs
        fail; the latch from the rails by a transient is a listed miss).
-       "Amplifier of trimamp", section 9: one state at all 13 corners.
+       "Amplifier of trimamp", section 9: one state at all 13 corners on
+       the re-sized design (make study, 2026-12-25), with the first step
+       of the rail transients cut to a hundredth, because a first step of
+       0.2 us held the virtual grounds at 2.3 V on a 1.8 V supply.
    * - T3. The 2 kHz row's reading
      - The plan's hf bench printed the complex error, 5.5 to 7.9 LSB at a
        230 to 380 kHz crossover with a C_FB pole near 0.9 MHz, where the
@@ -443,8 +449,9 @@ corners cover the three findings.
        part's own LSB, and the complex error beside it. Fixed in the study bench. The signoff deck hf, which
        prints the row's figure for signoff, is not written yet.
      - tests/test_study.py (the reading by hand, both senses). The study:
-       at most 0.0019 LSB, complex error 1.6 to 2.5 LSB ("Amplifier of
-       trimamp", section 5). Pending row hoytrim:bench:hf.
+       at most 0.0025 LSB, complex error 1.3 to 2.4 LSB on the re-sized
+       design ("Amplifier of trimamp", section 5). Pending row
+       hoytrim:bench:hf.
 
 
 6. CI time
@@ -528,9 +535,9 @@ Table 7 lists the findings of the fifth review, three checks on the landed
 design of commit ef9ebaa: a second simulation of the whole block, a Monte
 Carlo of the whole block with the kit's mismatch, and a breaker of the DNL
 judge and the start-up comparison. The rows M1, M3, M4 and M6 belong to the
-repair of the kit's mode and the switch row. M2 and M5 wait for the
-amplifier's re-sizing, and S1 to S4 and D1 to D3 for the repair of the
-judges after it. The last row was found during the repair.
+repair of the kit's mode and the switch row, M1, M2 and M5 to the
+amplifier's re-sizing in the kit's mode. S1 to S4 and D1 to D3 wait for the
+repair of the judges. The last row was found during the repair.
 
 .. list-table:: Table 7. Fifth review: the landed amplifier against the kit and signoff
    :header-rows: 1
@@ -557,9 +564,10 @@ judges after it. The last row was found during the repair.
        pfet's drain conductance per ID, gds + gsub against the old gds,
        +198 % at ff, -40 C, L 1 um, VDS 1.8 V; "gm/ID tables of nfet_01v8
        and pfet_01v8", section 6). The codes bench, the switch sizer and
-       the weight bench run in hsa. In part: the amplifier is not yet
-       re-sized with gsub, and its study not yet re-run in hsa. Pending
-       row hoytrim:tia:sizer.
+       the weight bench run in hsa. The amplifier sizer loads the folding
+       node, the first-stage node and the outputs with gsub, and the PMOS
+       cascode moved to L 2.8 um, in a bin without impact ionization. The
+       study in hsa reads 97.0 dB or more of DC loop gain. Fixed.
      - tests/test_spice.py (the mode equals the kit's init file, every
        run's .spiceinit holds it and ngspice's log reports hs a, a deck or
        init line of another mode fails, no other file starts ngspice, no
@@ -569,16 +577,28 @@ judges after it. The last row was found during the repair.
        test_drain_output_conductance_of_the_pmos_cascode: the tables'
        gds + gsub at the PMOS cascode's point at ff_hot_hv, 14.366 nS, and
        gsub, 2.583 nS, against a direct hsa run, 14.366 and 2.589 nS.
+       tests/test_tia.py, the DC loop gain by hand from gm, gds and gsub
+       at ff_hot_hv within 3 dB of the study (94.7 against 97.6 dB).
    * - M2. A bare operating point of the block lands outside the rails
      - An op of trimamp at tt without a nodeset of every amplifier node
        ends at outp -0.95 V and 10.6 mA into vdd, without an error.
      - high
-     - Open for the study. The weight bench (hoytrim/weight.py) sets a
-       nodeset of 23 amplifier nodes from the sizer's operating point and
-       refuses a state with any of them within 50 mV of a rail. Pending
-       row hoytrim:tia:sizer.
-     - tests/test_weight.py (a node 49 mV from a rail or at -0.95 V
-       refused, 51 mV passes; the block at tt in its state).
+     - The sizer's record gives every node of ota and cmfb at every corner
+       in both columns of R_U. The study and the weight bench set a nodeset
+       of all of them (62 in the study) and prove each op's state with
+       hoytrim/checks/state.py: every node within the rails by 50 mV and
+       the supply current within a factor of two of the sizer's, or the
+       corner is refused with the node that failed. The bare op did not
+       land outside the rails again in this tree, so the case holds the
+       review's figures, typed. Fixed for the study; signoff's benches
+       take the same proof when they are built (pending rows
+       hoytrim:bench:dc, loop, hf, iq).
+     - tests/test_state.py (the review's bare op refused, 49 mV past a
+       rail passes and 51 mV fails in both senses, 1.9 and 0.55 times the
+       sizer's supply pass, 2.1 and 0.45 times fail, a missing node, log or
+       supply line fails). tests/test_study.py (a corner refused with its
+       node, every amplifier node printed and guessed). make study and
+       make study-tc, 2026-12-25: every state proved at the 13 corners.
    * - M3. The default tolerance moves a gain by 1.4e-3
      - One Monte Carlo sample's op at tt read the 0.9 code 1.4e-3 off at
        ngspice's default reltol.
@@ -588,8 +608,8 @@ judges after it. The last row was found during the repair.
        codes bench was re-run at the 13 corners so, and the end-gain
        studies at tt and ss_cold_lv, whose per-sample gains moved by at
        most 7.8e-6 from the same studies at ngspice's defaults. The study
-       is re-run at these tolerances with the re-sized amplifier; the mc
-       bench is not built (pending row hoytrim:bench:mc). In part.
+       runs at these tolerances (make study, 2026-12-25); the mc bench is
+       not built (pending row hoytrim:bench:mc). In part.
      - tests/test_codes.py, test_deck_of_one_corner, and
        tests/test_endgain.py, test_deck_runs_the_gain_tolerances. make
        codes and make endgain on 2026-12-25 ("Switches and sign
@@ -606,7 +626,9 @@ judges after it. The last row was found during the repair.
        and op of the whole block at tt in hsa, with a nodeset of every
        amplifier node, takes 1.2 to 1.9 s and 239 MB on one core, against
        10.05 s and 2,342 MB for the netlists of commit 08e3829 in the same
-       bench (make weight, 2026-12-25). Fixed for the block; signoff's
+       bench (make weight, 2026-12-25). With the re-sized amplifier the
+       block holds 253 instances and takes 1.17 to 1.24 s and 249 MB
+       (commit d4507f0, the same day). Fixed for the block; signoff's
        stage minutes are in Table 6.
      - tests/test_weight.py (the time file's reading, the targets just
        past 5 s and 500 MB, the resident set against the kernel's own
@@ -616,11 +638,17 @@ judges after it. The last row was found during the repair.
      - After a supply ramp both outputs settle at 0.8264 V with vcm at
        0.81 V.
      - medium
-     - Open. The weight bench reads 0.8263 V at ss_cold_lv. The sizer's
-       record and the study are to give the error at every corner.
-       Pending row hoytrim:tia:sizer.
-     - make supply, 2026-12-25 ("Switches and sign multiplexer of
-       trimamp", section 5).
+     - The sizer's record gives the output common mode against vcm at
+       every corner in both columns, from the mirrors' currents at their
+       own VDS, and the study prints it. On the re-sized design it is
+       +18.5 mV at ss_cold_lv (+21.2 mV by the model card) and +3.0 mV at
+       ff_hot_hv, predicted 0.2 to 1.9 mV lower. No row of the
+       specification bounds it, so it is reported and not reduced. Fixed
+       as a report.
+     - tests/test_tia.py, the predicted error at ss_cold_lv against the
+       study within 5 mV and of the same sign. make study, make study-tc
+       and make supply, 2026-12-25 ("Amplifier of trimamp", sections 5 and
+       6; "Switches and sign multiplexer of trimamp", section 5).
    * - M6. The bit drivers leak 95 uA at ff_hot_hv
      - The drivers at L 0.15 um drew 95 uA of the block's 122 uA at
        ff_hot_hv.
@@ -630,7 +658,8 @@ judges after it. The last row was found during the repair.
        together at every corner: L 0.35 um, 3.7 nA at ff_hot_hv (39.5 uA at
        L 0.15 um). rnet draws at most 3.8 nA at the 13 corners with every
        bit at 0 or at 1, and the whole block at most 28.95 uA (ff_hot_hv,
-       1.1 code), inside the plan's goal of 40 uA. Fixed.
+       1.1 code), 32.85 uA with the re-sized amplifier, inside the plan's
+       goal of 40 uA. Fixed.
      - tests/test_switches.py (the driver length just past the limit in
        both orders, the record's currents against a second run).
        tests/test_codes.py,

@@ -160,7 +160,8 @@ The simulated mean with the switch and loop terms is 0.000008 below the record's
 It is not a pass of the budget, so the pending row of the 40-sample row gain_high_mismatch (trimamp:spec:gain_high_mismatch*), whose budget it is, carries it with this figure.
 
 The loop-gain terms of Table 3 are those of the 86 dB target.
-The amplifier sizer predicts a DC loop gain of 95.3 dB at tt and 100.1 dB at ss_cold_lv (design/tia.json, "Amplifier of trimamp", section 3), and `make size` re-runs the record's budget with the predicted loop gain of every corner (design/ladder.json, predicted.with_amplifier).
+When these studies ran, the amplifier sizer predicted a DC loop gain of 95.3 dB at tt and 100.1 dB at ss_cold_lv (design/tia.json of commit 9405675), and `make size` re-runs the record's budget with the predicted loop gain of every corner (design/ladder.json, predicted.with_amplifier).
+The re-sized amplifier predicts 102.8 dB at tt and 107.7 dB at ss_cold_lv, the lesser of both columns of R_U ("Amplifier of trimamp", section 3), so its loop terms are smaller still; the studies were not run again on it.
 Table 4 takes the studies' budgets again with those loop terms in place of the target's.
 
 | corner | figure | loop gain (dB) | loop term | budget from the study | budget of the record |

@@ -264,9 +264,10 @@ is 0.000529 and that of gain_low 0.000479. The largest LSB sigma is
 0.098 LSB at the major carry, and 0.0036 LSB across the sign change. With
 the sized switches, R_on(b0) / R_U of 0.0067 to 0.3309 (design/switches.json),
 the worst budget is 0.0016998 at ss_cold_lv. With the sized switches and
-the amplifier record's DC loop gain at every corner (87.2 to 100.1 dB,
-design/tia.json) in place of the 86 dB target, the worst budget is 0.001656
-at ss_cold_lv.
+the amplifier record's DC loop gain at every corner (89.8 to 107.7 dB, the
+lesser of R_U as installed and by the model card, design/tia.json of
+`make size` on 2026-12-25) in place of the 86 dB target, the worst budget
+is 0.001649 at ss_cold_lv.
 
 A smaller unit for the ladders alone ("hoytrim: architecture", section 1,
 item 8) was not searched. The ladders hold 44 of the 548 units, 3,923 um2.

@@ -85,7 +85,8 @@ rnet joins rarray, switches and mux, and its ports are listed below.
 | b6 | sign, 0 raises the gain |
 | vdd, vss | supply; vss is also the array's substrate |
 
-C_FB joins rnet with the TIA sizer (pending row hoytrim:tia:sizer). rnet has
+C_FB, which the plan places in rnet, sits in trimamp's netlist for now, sized by
+the amplifier's record ("Amplifier of trimamp"). rnet has
 no layout yet (pending rows hoytrim:layout:mos_primitive and
 hoytrim:layout:top).
 
@@ -370,33 +371,35 @@ bench within 10 % above the switch sizer's figure at ff_hot_hv
 (tests/test_codes.py, test_supply_against_the_drivers_of_the_switch_record).
 
 Table 7 lists the whole block's supply current and outputs at every
-corner, at the 1.1 code (b0 to b5 at 1, b6 at 0), with the amplifier's
-nodes set from the sizer's operating point and every one of them proved
-at least 50 mV inside the rails (`make supply JOBS=3`, that is
-`python -m hoytrim.weight --corners all --jobs 3`, 2026-12-25, the tree of
-commit 08e3829 with this change).
+corner, at the 1.1 code (b0 to b5 at 1, b6 at 0), with every amplifier node
+set from the sizer's operating point and the state proved as in the study
+("Amplifier of trimamp", section 4): every node within the rails by 50 mV
+and the supply within a factor of two of the sizer's
+(`python -m hoytrim.weight --corners all --jobs 2`, the bench of
+`make supply`, 2026-12-25, on the re-sized amplifier of "Amplifier of
+trimamp").
 
 | corner | supply (uA) | outp = outn (V) | vcm (V) |
 |---|---|---|---|
-| tt | 27.81 | 0.9058 | 0.90 |
-| tt_cold_lv | 26.51 | 0.8243 | 0.81 |
-| tt_cold_hv | 27.72 | 0.9936 | 0.99 |
-| tt_hot_lv | 28.07 | 0.8162 | 0.81 |
-| tt_hot_hv | 28.86 | 0.9885 | 0.99 |
-| ss_cold_lv | 26.39 | 0.8263 | 0.81 |
-| ss_cold_hv | 27.56 | 0.9940 | 0.99 |
-| ss_hot_lv | 27.95 | 0.8172 | 0.81 |
-| ss_hot_hv | 28.78 | 0.9881 | 0.99 |
-| ff_cold_lv | 26.62 | 0.8228 | 0.81 |
-| ff_cold_hv | 27.87 | 0.9934 | 0.99 |
-| ff_hot_lv | 28.19 | 0.8153 | 0.81 |
-| ff_hot_hv | 28.95 | 0.9891 | 0.99 |
+| tt | 31.85 | 0.9092 | 0.90 |
+| tt_cold_lv | 30.69 | 0.8262 | 0.81 |
+| tt_cold_hv | 31.81 | 0.9980 | 0.99 |
+| tt_hot_lv | 32.05 | 0.8193 | 0.81 |
+| tt_hot_hv | 32.78 | 0.9935 | 0.99 |
+| ss_cold_lv | 30.59 | 0.8285 | 0.81 |
+| ss_cold_hv | 31.68 | 0.9977 | 0.99 |
+| ss_hot_lv | 31.94 | 0.8191 | 0.81 |
+| ss_hot_hv | 32.71 | 0.9941 | 0.99 |
+| ff_cold_lv | 30.79 | 0.8241 | 0.81 |
+| ff_cold_hv | 31.95 | 0.9984 | 0.99 |
+| ff_hot_lv | 32.15 | 0.8194 | 0.81 |
+| ff_hot_hv | 32.85 | 0.9930 | 0.99 |
 
-The whole block draws at most 28.95 uA, at ff_hot_hv, inside the plan's
-own goal of 40 uA at every corner (122 uA before). The amplifier has not
-yet been re-sized in the kit's mode (pending row hoytrim:tia:sizer), so
-these figures are those of the landed amplifier. The outputs' common mode
-sits up to 16.3 mV above vcm (ss_cold_lv), finding M5 of the fifth review.
+The whole block draws at most 32.85 uA, at ff_hot_hv, inside the plan's
+own goal of 40 uA at every corner (122 uA before the drivers' long
+channel). The outputs' common mode sits up to 18.5 mV above vcm
+(ss_cold_lv), finding M5 of the fifth review, which the amplifier's
+record and study report at every corner.
 
 ## 6. Weight of the block in ngspice
 
@@ -404,20 +407,22 @@ signoff loads the whole block for each of its benches at every corner and
 for each mismatch sample, so one load and op of trimamp must stay light:
 within 5 s and 500 MB resident on one core, at tt, in the kit's mode.
 `make weight` (hoytrim/weight.py, templates/benches/weight.sp.j2) renders
-the seven cell netlists, instantiates trimamp with a nodeset of 23
-amplifier nodes from the sizer's operating point, runs one op under
+the seven cell netlists, instantiates trimamp with a nodeset of every
+amplifier node (60) from the sizer's operating point, runs one op under
 /usr/bin/time -v, and proves the state as in section 5. Table 8 lists the
 block's size and its weight.
 
 | netlists | transistor instances (switch row, multiplexer) | wall time | CPU time | largest resident set |
 |---|---|---|---|---|
-| this change | 242 (80, 12) | 1.19 to 1.92 s | 1.18 to 1.91 s | 239 MB |
+| commit d4507f0 | 253 (80, 12) | 1.17 to 1.24 s | 1.16 to 1.24 s | 249 MB |
+| commit 9405675 | 242 (80, 12) | 1.19 to 1.92 s | 1.18 to 1.91 s | 239 MB |
 | commit 08e3829 | 2,802 (2,410, 242) | 10.05 s | 10.04 s | 2,342 MB |
 
-The figures of this change are three runs of `taskset -c 3 make weight`
-and the tt row of `make supply JOBS=3`, on 2026-12-25; those of commit
-08e3829 are one run of the same bench on that commit's committed netlists
-and amplifier record, the same day. Both targets are met. The kit's models
+The figures of commit d4507f0, the re-sized amplifier, are three runs of
+`taskset -c 3 make weight`; those of commit 9405675 are three such runs and
+the tt row of `make supply JOBS=3`; those of commit 08e3829 are one run of
+the same bench on that commit's committed netlists and amplifier record.
+All ran on 2026-12-25. Both targets are met. The kit's models
 alone, with one resistor in place of the block, load in 0.21 s and 18 MB.
 The test holds the resident set that /usr/bin/time reports against the
 kernel's own count of the run's children within 5 %
