@@ -403,7 +403,7 @@ class CornerModel:
                 "c_o": c_o, "a1_db": 20 * math.log10(p["M1P"].gm / g_x)}
 
     def cm_path(self):
-        """Transconductance from the output CM to the current into x, and the cmc pole."""
+        """Transconductance from the output CM to the current into fp, and the cmc pole."""
         p, s = self.ops, self.inp.sizes
         gm = p["MC1"].gm
         g_deg = gm / (1 + gm * s["cmfb_degeneration"] * self.r_u / 2)
@@ -499,14 +499,14 @@ class CachedNetwork(Network):
 # ======================================================================
 # Sizing
 # ======================================================================
-COLUMNS = {"kit": "R_U as the kit is installed", "card": "R_U by the model card"}
+COLUMNS = ("kit", "card")      # R_U as the kit is installed, by the model card
 
 
 class Sizer:
     """The amplifier at every corner in both columns of R_U (plan, item 4):
     as ngspice runs the kit (kit) and by the model card's tc1 and tc2 (card)."""
 
-    def __init__(self, inp, rec, ladder_data, sw, kit=None, limits=LIMITS, columns=tuple(COLUMNS)):
+    def __init__(self, inp, rec, ladder_data, sw, kit=None, limits=LIMITS, columns=COLUMNS):
         self.inp, self.rec, self.sw = inp, rec, sw
         self.ladder_data = ladder_data
         self.kit = kit or Kit()

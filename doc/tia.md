@@ -150,13 +150,13 @@ commit 9405675, were these. In hsa the pfet bin of L 1 to 2 um at W 5 um
 carries impact ionization, and the PMOS cascode at L 1 um put 1.2 nS of
 gsub an instance on x at ff_hot_hv (0.1 uA/um, VDS 1.2 V). The pfet bins
 of L 2 um and above have alpha0 = 1e-10, so at L 2.8 um the cascode's
-gsub is 0.001 nS (the record at ff_hot_hv). Every length moved off the
-bin edges to a table point (1.4 or 2.8 um). The longer cascode needs more
-VSG, which left the cascode gate's sink with 25 mV of margin at
-ss_cold_lv (-40 mV with R_U by the model card); the denser cascode-gate
-diode and 6 units of Rpc give it 154 mV (123 mV by the model card). The output stages carry 7 uA in place of
-5 uA, which raises the second stage's gain against the network's load by
-about 3 dB. The phase margin was first predicted 13 to 28 deg too high,
+gsub is 0.001 nS (the record at ff_hot_hv). Every length of the amplifier
+moved off the bin edges to a table point (1.4 or 2.8 um). The longer
+cascode needs more VSG, which left the cascode gate's sink with 25 mV of
+margin at ss_cold_lv (-40 mV with R_U by the model card); the denser
+cascode-gate diode and 6 units of Rpc give it 154 mV (123 mV by the model
+card). The output stages carry 7 uA in place of 5 uA, which raises the
+second stage's gain against the network's load by about 3 dB. The phase margin was first predicted 13 to 28 deg too high,
 because the model had no folding node; with the eight cascode instances
 at L 2.8 um, fp carries about 0.4 pF. The model now has it.
 
