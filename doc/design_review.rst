@@ -457,17 +457,20 @@ corners cover the three findings.
 6. CI time
 ==========
 
-The minutes are those that .ci/run prints for each stage, on a clean clone
-of main under taskset -c 0,1 with an empty HOME. Table 6 lists the last
-run: commit 7c0ea67, 2026-12-25, with 18 gm/ID tables in the kit's own
+The minutes are those that .ci/run prints for each stage, and for the
+whole run those between its start and its end, on a clean clone of main
+under taskset -c 0,1 with an empty HOME. Table 6 lists the last
+run: commit c114ee2, 2026-12-25, with 18 gm/ID tables in the kit's own
 mode, the ladder solver, the switch sizer (ngspice runs of the gates and
-drivers at 13 corners), the amplifier sizer, 7 cell netlists held against
+drivers at 13 corners), the amplifier sizer (13 corners, both columns of
+R_U, the 1.1 code and D = 0), 7 cell netlists held against
 their rebuild (rarray, switches, mux, rnet, ota, cmfb and trimamp), 1 cell
 drawn and extracted (rarray, 548 units and 204 dummies, with wire
 resistance), 5 faults, and in the tests the 128-code bench's short runs,
 rnet's supply, the weight bench at tt, the probe, start-up and network
-runs, and the sizer at 13 corners. The amplifier's study (make study), the
-full codes study, make weight and make supply are not run in CI. Every
+runs, the state proof's cases, and the sizer at 13 corners in both
+columns. The amplifier's study (make study and make study-tc), the full
+codes study, make weight and make supply are not run in CI. Every
 ngspice run of the project went through spicelib.
 
 .. list-table:: Table 6. Minutes of each stage of .ci/run
@@ -479,19 +482,20 @@ ngspice run of the project went through spicelib.
      - Minutes
    * - install
      - the virtual environment from PyPI
-     - 0.3
+     - 0.4
    * - tests (make test)
-     - 800 tests, 11 of them listed misses (1 of those passed)
-     - 3.1
+     - 891 tests, 14 of them listed misses
+     - 5.2
    * - tables (make tables)
      - 18 ngspice runs and the comparison of 18 tables
-     - 0.6
+     - 0.8
    * - size (make size)
      - the ladder solver's search, the switch sizer's runs of the unit,
-       multiplexer and drivers, the amplifier sizer (Cc, Rz and C_FB over
-       13 corners), the network's budget with the amplifier's loop gains,
-       and the three records held equal to the committed ones
-     - 1.3
+       multiplexer and drivers, the amplifier sizer (105 candidates of
+       Cc, Rz and C_FB over 13 corners in both columns of R_U, the 1.1
+       code and D = 0), the network's budget with the amplifier's loop
+       gains, and the three records held equal to the committed ones
+     - 4.0
    * - build (netlists, layout, layout check)
      - 7 netlists, 1 GDS, 1 layout check
      - 0.1
@@ -500,8 +504,13 @@ ngspice run of the project went through spicelib.
      - 0.5
    * - whole .ci/run
      -
-     - 5.9
+     - 10.8
 
+The run of commit 7c0ea67 on the same day, before the amplifier's
+re-sizing, took 5.9 minutes (800 tests, 3.1 minutes; size 1.3 minutes).
+The amplifier sizer now takes both columns of R_U and D = 0, which more
+than doubles its evaluations, and the tests hold the sizer in both
+columns and the study's figures at 13 corners.
 The run of commit 6dddd9a on the same day took 6.7 minutes (797 tests, 3.4
 minutes; size 1.8 minutes), before the multiplexer was sized in one run a
 corner and before the network's budget with the amplifier read the switch
