@@ -49,8 +49,8 @@ KEYS = {
     "currents": ("ibias_ua", "unit_ua", "tail_ua", "sink_ua", "out_ua", "bias_branch_ua",
                  "cmfb_tail_ua", "steered_share"),
     "lengths":  ("nmos_mirror", "pmos_mirror", "pair", "pmos_cascode", "nmos_cascode", "out", "cmfb_pair"),
-    "sizes":    ("pair_instances", "out_instances", "pcas_instances", "pcas_diode_instances", "fold_vds_v", "sink_vds_v", "cmfb_pair_instances",
-                 "cmfb_degeneration"),
+    "sizes":    ("pair_instances", "out_instances", "pcas_instances", "pcas_diode_instances",
+                 "fold_vds_v", "sink_vds_v", "cmfb_pair_instances", "cmfb_degeneration"),
     "compensation": ("cc_side_um", "rz_units", "cfb_side_um"),
 }
 
@@ -294,7 +294,7 @@ class CornerModel:
         self.nodes = {"ibias": v_ref, "pbias": pbias, "pcas": pcas, "ncas": ncas, "fp": fp, "sp": sp,
                       "tail": tail, "xp": x, "cmc": cmc, "outp": vcm, "vgp": vcm, "cmfb_tail": t_mc,
                       "pcs": vdd - drop, "ncs": drop_n, "cmr": vdd - sg_d}
-        self.cm_error = self._cm_error(v_ref, pbias, fp, tail, sp, t_mc, s_mc, cmc)
+        self.cm_error = self._cm_error(v_ref, sg_p, fp, tail, sp, t_mc, s_mc, cmc)
 
         add = self._add
         add("MB0", "ref", o["ref"], ib, v_ref, v_ref, 0.0)
@@ -323,7 +323,7 @@ class CornerModel:
         point = t.at(dev.l_um, vgs, min(max(vds, 0.05), 1.8), min(max(vsb, 0.0), 1.2))
         return point["id_w"] * dev.instances * WIDTH
 
-    def _cm_error(self, v_ref, pbias, fp, tail, sp, t_mc, s_mc, cmc):
+    def _cm_error(self, v_ref, sg_p, fp, tail, sp, t_mc, s_mc, cmc):
         """Output common mode less vcm (V), from the mirrors' currents at their own VDS.
 
         The CMFB settles where the steered sources carry what the folding node
@@ -333,8 +333,6 @@ class CornerModel:
         o, m, vdd = self.ota, self.cmfb, self.corner.vdd
         pair_half = self._current(o["tail"], v_ref, tail) / 2
         sink = self._current(o["sink"], v_ref, sp)
-        branch = self._current(o["bias_sink"], v_ref, pbias)
-        sg_p = self._diode(o["bias_p"], branch)
         fixed = self._current(o["fold_fixed"], sg_p, vdd - fp)
         steered = pair_half + sink - fixed
         if steered <= 0:
@@ -393,13 +391,13 @@ class CornerModel:
         c_fp = p["MFP"].cgd + p["MSP"].cgd + p["M1P"].cgd + p["MPCP"].cgs
         g_sp = p["MKP"].gds + p["MKP"].gsub
         g_n = p["MNCP"].gds * g_sp / p["MNCP"].gm + p["MNCP"].gsub
-        gm_c, gds_c = p["MPCP"].gm, p["MPCP"].gds
-        g_x = gds_c * g_fp / (gm_c + gds_c + g_fp) + p["MPCP"].gsub + g_n
+        gm_c, gds_c, gsub_c = p["MPCP"].gm, p["MPCP"].gds, p["MPCP"].gsub
+        g_x = gds_c * g_fp / (gm_c + gds_c + g_fp) + gsub_c + g_n
         c_x = p["MOP"].cgg + p["MPCP"].cgd + p["MNCP"].cgd
         g_o = p["MOP"].gds + p["MOP"].gsub + p["MLP"].gds + p["MLP"].gsub
         c_o = self.inp.targets["load_pf"] * 1e-12 + p["MOP"].cgd + p["MLP"].cgd + p["MC1"].cgg
         return {"gm1": p["M1P"].gm, "g_fp": g_fp, "c_fp": c_fp, "gm_c": gm_c, "gds_c": gds_c,
-                "g_n": g_n + p["MPCP"].gsub, "g_x": g_x, "c_x": c_x, "gm2": p["MOP"].gm, "g_o": g_o,
+                "gsub_c": gsub_c, "g_n": g_n, "g_x": g_x, "c_x": c_x, "gm2": p["MOP"].gm, "g_o": g_o,
                 "c_o": c_o, "a1_db": 20 * math.log10(p["M1P"].gm / g_x)}
 
     def cm_path(self):
@@ -423,7 +421,7 @@ def amplifier(ss, cc, rz, y_load, freqs):
     y[:, 0, 0] = ss["g_fp"] + s * ss["c_fp"] + ss["gm_c"] + ss["gds_c"]
     y[:, 0, 1] = -ss["gds_c"]
     y[:, 1, 0] = -(ss["gm_c"] + ss["gds_c"])
-    y[:, 1, 1] = ss["gds_c"] + ss["g_n"] + s * ss["c_x"] + 1 / rz
+    y[:, 1, 1] = ss["gds_c"] + ss["gsub_c"] + ss["g_n"] + s * ss["c_x"] + 1 / rz
     y[:, 1, 2] = y[:, 2, 1] = -1 / rz
     y[:, 2, 2] = 1 / rz + s * cc
     y[:, 2, 3] = y[:, 3, 2] = -s * cc
@@ -453,9 +451,8 @@ class Loops:
         return min(self.cm.phase_margin_deg, self.cm_zero.phase_margin_deg)
 
 
-def loop_figures(model, net, code, cc, rz, freqs=FREQS):
-    """DM and CM loop figures at one code."""
-    ss = model.small_signal()
+def loop_figures(model, ss, net, code, cc, rz, freqs=FREQS):
+    """DM and CM loop figures at one code; ss: the model's small-signal figures."""
     beta, y_load = net.cached(freqs, *CODES[code])
     a = amplifier(ss, cc, rz, y_load, freqs)
     g_cm, g_d, c_cmc = model.cm_path()
@@ -472,8 +469,8 @@ def loops(model, net, cc, rz, net_zero=None, freqs=FREQS):
     switch capacitance), and the closed-loop gain at DC and 2 kHz."""
     ss = model.small_signal()
     mag, sign = CODES["high"]
-    dm, cm = loop_figures(model, net, "high", cc, rz, freqs)
-    dm_zero, cm_zero = loop_figures(model, net_zero or net, "zero", cc, rz, freqs)
+    dm, cm = loop_figures(model, ss, net, "high", cc, rz, freqs)
+    dm_zero, cm_zero = loop_figures(model, ss, net_zero or net, "zero", cc, rz, freqs)
 
     # closed-loop gain at DC and 2 kHz
     f2 = np.array([freqs[0], F_2K])
