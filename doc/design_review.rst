@@ -460,7 +460,7 @@ corners cover the three findings.
 The minutes are those that .ci/run prints for each stage, and for the
 whole run those between its start and its end, on a clean clone of main
 under taskset -c 0,1 with an empty HOME. Table 6 lists the last
-run: commit c114ee2, 2026-12-25, with 18 gm/ID tables in the kit's own
+run: commit 352c1eb, 2026-12-25, with 18 gm/ID tables in the kit's own
 mode, the ladder solver, the switch sizer (ngspice runs of the gates and
 drivers at 13 corners), the amplifier sizer (13 corners, both columns of
 R_U, the 1.1 code and D = 0), 7 cell netlists held against
@@ -488,24 +488,26 @@ ngspice run of the project went through spicelib.
      - 5.2
    * - tables (make tables)
      - 18 ngspice runs and the comparison of 18 tables
-     - 0.8
+     - 0.9
    * - size (make size)
      - the ladder solver's search, the switch sizer's runs of the unit,
        multiplexer and drivers, the amplifier sizer (105 candidates of
        Cc, Rz and C_FB over 13 corners in both columns of R_U, the 1.1
        code and D = 0), the network's budget with the amplifier's loop
        gains, and the three records held equal to the committed ones
-     - 4.0
+     - 4.2
    * - build (netlists, layout, layout check)
      - 7 netlists, 1 GDS, 1 layout check
      - 0.1
    * - signoff run
      - DRC, LVS and extraction of 1 cell, 7 rebuilt netlists, 5 faults
-     - 0.5
+     - 0.6
    * - whole .ci/run
      -
-     - 10.8
+     - 11.3
 
+The run of commit c114ee2 on the same day, before the read-back of the
+sizer, took 10.8 minutes (size 4.0 minutes).
 The run of commit 7c0ea67 on the same day, before the amplifier's
 re-sizing, took 5.9 minutes (800 tests, 3.1 minutes; size 1.3 minutes).
 The amplifier sizer now takes both columns of R_U and D = 0, which more
