@@ -7,10 +7,10 @@ design review of the first plan (R1 to R10), the second review of the plan
 (case 1), the review of the end-gain change (E1 to E5), the third review,
 of the own layout check (L1 to L8), the fourth review, of the amplifier
 on the real network (T1 to T3), and the fifth review, of the landed
-amplifier against the kit and signoff (M1 to M6, S1 to S4, D1 to D3). For
-each it gives
-the failing case, its severity, the fix or the reason for none, and the test
-or run that covers it. A run is named by the commit it ran on and its date.
+amplifier against the kit and signoff (M1 to M6, S1 to S4, D1 to D3,
+O1). For each it gives the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. A run is named by
+the commit it ran on and its date.
 
 Severity is one of three grades:
 
@@ -548,7 +548,8 @@ Carlo of the whole block with the kit's mismatch, and a breaker of the DNL
 judge and the start-up comparison. The rows M1, M3, M4 and M6 belong to the
 repair of the kit's mode and the switch row, M1, M2 and M5 to the
 amplifier's re-sizing in the kit's mode. S1 to S4 and D1 to D3 wait for the
-repair of the judges. The last row was found during the repair.
+repair of the judges. The row on ngspice was found during the repair, O1
+after the re-sizing landed.
 
 .. list-table:: Table 7. Fifth review: the landed amplifier against the kit and signoff
    :header-rows: 1
@@ -693,3 +694,10 @@ repair of the judges. The last row was found during the repair.
        deck whose control block does not. Fixed.
      - tests/test_spice.py (a control block without quit or .endc fails;
        the log holds no second analysis).
+   * - O1. A missed stretch row read as unmeasured
+     - Offset at tt, 1.1 code, 40 mismatch samples, commit 6cd3309: past
+       5 mV.
+     - low
+     - The pending row and "Amplifier of trimamp", section 10, now say so.
+       Fixed.
+     - Pending row hoytrim:stretch:offset_3sigma.

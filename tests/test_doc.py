@@ -34,7 +34,7 @@ def test_review_table_renders_without_a_warning():
     assert _first_cells(tables[3]) == [f"L{i}" for i in range(1, 9)]
     assert _first_cells(tables[4]) == [f"T{i}" for i in range(1, 4)]
     assert _first_cells(tables[6]) == [f"M{i}" for i in range(1, 7)] + [
-        "S1 to S4, D1 to D3", "ngspice ran each circuit twice"]
+        "S1 to S4, D1 to D3", "ngspice ran each circuit twice", "O1"]
 
 
 def test_every_finding_has_a_severity_of_three_grades():

@@ -440,8 +440,9 @@ no such case is kept. The probe is not a sweep of the share.
 - The study runs the schematic array, except the one run of section 7 on
   the extracted array at tt. The top's route capacitance is not in the
   bench until the top is laid out.
-- No mismatch was simulated. The input offset, the mc bench and the own
-  rows of both end gains over 40 samples wait for the mc bench.
+- No mismatch was simulated. The input offset, known to miss the 5 mV
+  stretch row at tt, and the own rows of both end gains over 40 samples
+  wait for the mc bench.
 - signoff's decks loop, hf and iq, which sign off the rows pm_dm, pm_cm,
   gain_2k and supply_current on the whole block, are not written. The
   ota, cmfb and trimamp cells have no layout.
