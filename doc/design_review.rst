@@ -695,8 +695,8 @@ after the re-sizing landed.
      - tests/test_spice.py (a control block without quit or .endc fails;
        the log holds no second analysis).
    * - O1. A missed stretch row read as unmeasured
-     - Offset at tt, 1.1 code, 40 mismatch samples, commit 6cd3309: past
-       5 mV.
+     - Offset at tt, 1.1 code, 40 mismatch samples, commit 6cd3309,
+       2026-12-25: past 5 mV.
      - low
      - The pending row and "Amplifier of trimamp", section 10, now say so.
        Fixed.
